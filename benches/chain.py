@@ -1,0 +1,128 @@
+import resource
+import sys
+
+import macro
+import noise
+import rf_level
+import trim
+import numpy as np
+
+from measure import crossings, edges_per_period, last_edge, settled, wake_periods
+from ngspice import BenchError, Setting, run, waves
+
+PATTERN_DELAY = 300e-6  # pattern starts this long after PD release
+PATTERN_HZ = 14e3
+WAKE_PERIODS = 4  # record length after the pattern start, in periods, for the wake row
+REJECT_LENGTH = 830e-6  # every interferer lasts at least as long as five 6 kHz periods
+STEP = 25e-9  # print step
+MAX_STEP = 100e-9  # the carrier sets its own smaller steps by truncation error
+SETTLE_RECORD = 600e-6
+
+
+def cpu_seconds():
+    """CPU time of the simulations started so far (children of this process)."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake):
+    start = macro.RELEASE + PATTERN_DELAY
+    lines = [setting.models(), macro.netlist(setting),
+             *macro.pins(setting.vdd, threshold=threshold, trim_mode=False, trim_code=code),
+             *macro.envelope_rf(amplitude, start, frequency, pattern_stop),
+             # estimated noise of the detector and its load, as a white current into VDET
+             f"inoise 0 xchip.xcore.vdet dc 0 trrandom(2 {noise.NOISE_STEP:g} 0 {sigma:.6g} 0)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option method=gear reltol=1e-3 chgtol=1e-14"]
+    if stop_at_wake:
+        lines.append(f"stop when v(wake) > {setting.vdd / 2:g}")
+    lines += [f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
+              f"wrdata {name}.txt v(wake) v(xchip.comp) v(xchip.xcore.vamp) v(xchip.xcore.vdet) v(xchip.xcore.vrep)",
+              "echo chain_done = 1", ".endc"]
+    return "\n".join(lines), start
+
+
+def prepare(setting, pin_dbm, report, compare_quasi_static=False):
+    code = trim.search(setting, report)
+    amplitude = rf_level.calibrate(setting, pin_dbm, report, compare_quasi_static)
+    frequency, density, probe_frequency, impedance = noise.detector_noise(setting)
+    rms = noise.band_rms(frequency, density)
+    current = noise.injected_current(frequency, density, probe_frequency, impedance)
+    report(f"vdet_noise_uv = {rms * 1e6:.4g}")
+    return code, amplitude, noise.trrandom_sigma(current)
+
+
+def wake(setting, report=print):
+    pin_dbm, threshold = setting.parameter("pin_dbm"), int(setting.parameter("thr"))
+    code, amplitude, sigma = prepare(setting, pin_dbm, report, compare_quasi_static=True)
+    period = 1 / PATTERN_HZ
+    stop = macro.RELEASE + PATTERN_DELAY + (WAKE_PERIODS + 1) * period
+    deck, start = chain_deck(setting, "wake_chain", amplitude, PATTERN_HZ, stop, stop, threshold, code, sigma, True)
+    began = cpu_seconds()
+    run(setting, "wake_chain", deck, wanted=("chain_done",))
+    report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")
+    data = waves(setting.folder / "wake_chain.txt")
+    periods = wake_periods(data["time"], data["v(wake)"], start, period, setting.vdd / 2)
+    if periods is None:
+        reached = (data["time"][-1] - start) / period
+        report(f"WAKE did not rise within {reached:.2f} pattern periods; the figure below is that bound")
+        periods = reached
+    report(f"t_wake_periods = {periods:.4g}")
+
+
+def reject(setting, report=print):
+    pin_dbm, threshold = setting.parameter("pin_dbm"), int(setting.parameter("thr"))
+    frequency = setting.parameter("fenv_khz") * 1e3
+    code, amplitude, sigma = prepare(setting, pin_dbm, report)
+    period = 1 / frequency
+    count = max(threshold + 2, int(REJECT_LENGTH * frequency + 0.999))
+    pattern_stop = macro.RELEASE + PATTERN_DELAY + count * period
+    stop = pattern_stop + 2 * period
+    deck, start = chain_deck(setting, "reject_chain", amplitude, frequency, pattern_stop, stop, threshold, code, sigma, False)
+    began = cpu_seconds()
+    run(setting, "reject_chain", deck, wanted=("chain_done",))
+    report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")
+    data = waves(setting.folder / "reject_chain.txt")
+    woke = wake_periods(data["time"], data["v(wake)"], start, period, setting.vdd / 2) is not None
+    settled = 2 if count > 4 else 1
+    fewest, most = edges_per_period(data["time"], data["v(xchip.comp)"], setting.vdd / 2, start + settled * period, period, count - settled)
+    report(f"comp_edges_fewest = {fewest}")
+    report(f"comp_edges_most = {most}")
+    report(f"wakes = {int(woke)}")
+
+
+def settle(setting, report=print):
+    """PD release with no RF but the estimated noise: when the chain is settled and the comparator quiet."""
+    frequency, density, probe_frequency, impedance = noise.detector_noise(setting)
+    report(f"vdet_noise_uv = {noise.band_rms(frequency, density) * 1e6:.4g}")
+    sigma = noise.trrandom_sigma(noise.injected_current(frequency, density, probe_frequency, impedance))
+    stop = macro.RELEASE + SETTLE_RECORD
+    deck, _ = chain_deck(setting, "settle_chain", 0.0, PATTERN_HZ, 0.0, stop, 3, trim.NOMINAL_CODE, sigma, False)
+    deck = deck.replace("v(wake) v(xchip.comp)", "v(wake) v(xchip.settle) v(xchip.comp)")
+    began = cpu_seconds()
+    run(setting, "settle_chain", deck, wanted=("chain_done",))
+    report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")
+    data = waves(setting.folder / "settle_chain.txt")
+    time, level = data["time"], setting.vdd / 2
+    falls = crossings(time, data["v(xchip.settle)"], level, "fall")
+    if falls.size == 0:
+        raise BenchError("settle: SETTLE never fell")
+    settle_end = falls[0]
+    comp_quiet = last_edge(time, data["v(xchip.comp)"], level, macro.RELEASE)
+    # VAMP carries the injected noise: judge its 20 us running mean
+    width = max(1, int(np.searchsorted(time, time[0] + 20e-6)))
+    smooth = np.convolve(data["v(xchip.xcore.vamp)"], np.ones(width) / width, mode="same")
+    inside = time < time[-1] - 20e-6
+    vamp_settled = settled(time[inside], smooth[inside], 1e-3, time[inside][-1])
+    report(f"settle_end_us = {(settle_end - macro.RELEASE) * 1e6:.4g}")
+    report(f"comp_last_edge_us = {(comp_quiet - macro.RELEASE) * 1e6:.4g}")
+    report(f"vamp_settled_us = {(vamp_settled - macro.RELEASE) * 1e6:.4g}")
+    report(f"comp_high_at_300us = {int(np.interp(macro.RELEASE + 300e-6, time, data['v(xchip.comp)']) > level)}")
+    report(f"wakes = {int(wake_periods(time, data['v(wake)'], macro.RELEASE, 1.0, level) is not None)}")
+    report(f"t_settle_us = {(max(settle_end, comp_quiet, vamp_settled) - macro.RELEASE) * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        {"wake": wake, "reject": reject, "settle": settle}[sys.argv[1]](Setting())
+    except BenchError as error:
+        print(f"chain bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

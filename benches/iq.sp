@@ -1,0 +1,33 @@
+Isotol listening current: no RF, 256 kHz clock, logic on transistors
+.param vdd=1.2
+.include ../spice/isotol.spice
+
+* SUPPLY AND PINS
+vsupply vdd 0 {vdd}
+vmeter vdd vdd_macro 0
+vpd_source pd_source 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
+rpd pd_source pd 1k
+vclk_source clk_source 0 pulse(0 {vdd} 0.977u 2n 2n 1.951u 3.90625u)
+rclk clk_source clk 1k
+rthr0 thr0 vdd 10k
+rthr1 thr1 vdd 10k
+rthr2 thr2 0 10k
+rthr3 thr3 0 10k
+rtrim trim 0 10k
+rwtrim0 wtrim0 0 10k
+rwtrim1 wtrim1 0 10k
+rwtrim2 wtrim2 0 10k
+rwtrim3 wtrim3 0 10k
+rwtrim4 wtrim4 vdd 10k
+rsource rfin 0 1156
+xchip vdd_macro 0 pd rfin clk thr0 thr1 thr2 thr3 trim wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 wake isotol
+cwake wake 0 2p
+
+.control
+option method=gear reltol=1e-4 chgtol=1e-16
+tran 50n 400u 0 0.5u
+meas tran supply avg i(vmeter) from=250u to=400u
+let i_listen_ua = supply * 1e6
+print i_listen_ua
+.endc
+.end

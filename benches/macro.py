@@ -1,0 +1,60 @@
+import math
+
+from ngspice import BenchError
+from rf_level import CARRIER_HZ, output_impedance
+
+CLOCK_HZ = 256e3
+CLOCK_EDGE = 2e-9  # host clock edges in the listening benches; see the datasheet
+PIN_OHMS = 1e3  # source impedance of every digital pin driver
+STATIC_OHMS = 10e3  # pins tied by resistors
+RELEASE = 10e-6  # PD falls here
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def netlist(setting):
+    """The macro: the bench's cells as signoff gives them, the kit's standard cells and the levels above."""
+    return "\n".join([f'.include "{setting.netlist}"', f'.include "{STDCELLS}"', f'.include "{setting.root}/spice/isotol.spice"'])
+
+
+def code_bits(code, width=5):
+    if not 0 <= code < 2 ** width:
+        raise BenchError(f"code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def pins(vdd, threshold, trim_mode, trim_code, clock_stopped=None):
+    """Supply, power-down release, clock and the static pins of the macro instance xchip."""
+    period = 1 / CLOCK_HZ
+    lines = [f"vsupply vdd 0 {vdd}",
+             f"vpd_source pd_source 0 pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + 5e-9:g} 0)",
+             f"rpd pd_source pd {PIN_OHMS:g}"]
+    if clock_stopped is None:
+        lines.append(f"vclk_source clk_source 0 pulse(0 {vdd} {period / 4:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+                     f"{period / 2 - CLOCK_EDGE:g} {period:g})")
+    else:
+        lines.append(f"vclk_source clk_source 0 {vdd if clock_stopped else 0}")
+    lines.append(f"rclk clk_source clk {PIN_OHMS:g}")
+    for bit, level in enumerate(code_bits(threshold, 4)):
+        lines.append(f"rthr{bit} thr{bit} {'vdd' if level else '0'} {STATIC_OHMS:g}")
+    lines.append(f"rtrim trim {'vdd' if trim_mode else '0'} {STATIC_OHMS:g}")
+    for bit, level in enumerate(code_bits(trim_code)):
+        lines.append(f"rwtrim{bit} wtrim{bit} {'vdd' if level else '0'} {STATIC_OHMS:g}")
+    lines.append("xchip vdd 0 pd rfin clk thr0 thr1 thr2 thr3 trim wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 wake isotol")
+    lines.append("cwake wake 0 2p")
+    return lines
+
+
+def quiet_rf():
+    resistance, inductance = output_impedance()
+    return [f"rsource rfin_source rfin {resistance:.6g}", "vsource rfin_source 0 0"]
+
+
+def envelope_rf(amplitude, start, frequency, stop, edge=1e-6):
+    """An on-off-keyed 2 MHz carrier, 50% duty, from start to stop, through the match's output impedance."""
+    resistance, inductance = output_impedance()
+    period = 1 / frequency
+    if edge * 2 >= period / 2:
+        raise BenchError(f"envelope edges of {edge:g} s do not fit a {frequency:g} Hz envelope")
+    return [f"venvelope envelope 0 pulse(0 1 {start:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})",
+            f"bcarrier carrier 0 v = {amplitude:.6g} * v(envelope) * (time < {stop:g}) * sin({2 * math.pi * CARRIER_HZ:.9g} * time)",
+            f"rsource carrier rfin_1 {resistance:.6g}", f"lsource rfin_1 rfin {inductance:.6g}"]

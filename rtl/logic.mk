@@ -1,0 +1,32 @@
+# LOGIC
+# Yosys maps the RTL to the kit's standard cells (abc wants TMPDIR); Icarus runs the bench
+# on the RTL and on the gate netlist, both with the kit's cell models (the clock gate is one).
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+LOGIC_NETLISTS := build/logic/isotol_logic.spice build/logic/isotol_logic.v
+
+.PHONY: logic logic-test
+
+logic: $(LOGIC_NETLISTS)
+
+$(LOGIC_NETLISTS) &: rtl/isotol_logic.sv rtl/synth.tcl
+	@mkdir -p build/logic
+	@rm -f $(LOGIC_NETLISTS)
+	@TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/synth.tcl >/dev/null \
+	  || { tail -20 build/logic/yosys.log; rm -f $(LOGIC_NETLISTS); exit 1; }
+	@for netlist in $(LOGIC_NETLISTS); do \
+	  test -s $$netlist || { echo "yosys wrote no $$netlist" >&2; exit 1; }; done
+	@grep -E 'Chip area|cells$$|sg13g2_' build/logic/isotol_logic.stat
+
+# each run prints its own "failures = N"; a miss in either fails the target
+logic-test: build/logic/isotol_logic.v rtl/tb/isotol_logic_tb.sv
+	@status=0; \
+	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v; do \
+	  name=$${view%%:*}; view=$${view#*:}; \
+	  echo "# $$name: $$view"; \
+	  iverilog -g2012 -o build/logic/bench_$$name rtl/tb/isotol_logic_tb.sv $$view $(LOGIC_MODELS) \
+	    >build/logic/bench_$$name.log 2>&1 \
+	    || { cat build/logic/bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
+	  vvp -n build/logic/bench_$$name || status=1; \
+	done; \
+	exit $$status
