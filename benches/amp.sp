@@ -73,7 +73,11 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac fc_listen when loop_db=0 fall=1
 meas ac phase_listen find loop_deg when loop_db=0 fall=1
+* margin in (-180, 180]: a continuous phase past -180 reads as a negative margin
 let pm_listen = 180 + phase_listen
+if pm_listen > 180
+  let pm_listen = pm_listen - 360
+end
 print pm_listen
 set pm_listen = "$&pm_listen"
 
@@ -86,6 +90,9 @@ let loop_deg = 180/pi*cph(loop)
 meas ac fc_settle when loop_db=0 fall=1
 meas ac phase_settle find loop_deg when loop_db=0 fall=1
 let pm_settle = 180 + phase_settle
+if pm_settle > 180
+  let pm_settle = pm_settle - 360
+end
 print pm_settle
 let pm_deg = min(pm_settle, $pm_listen)
 print pm_deg

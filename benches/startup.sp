@@ -7,7 +7,6 @@ Isotol bias start-up: supply ramps of 10 us and 10 ms, a dip to 0.6 V and a PD r
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .include ../build/xschem/bias.spice
 .option method=gear reltol=1e-4
 
