@@ -33,7 +33,7 @@ clean:
 # MAIN JOB
 # The whole chain on schematics at typical: prints the wake time in pattern periods.
 chain: all
-	signoff sim signoff/isotol.toml wake --corner tt
+	signoff sim signoff/isotol.toml wake --corner tt --at pin_dbm=-40
 
 signoff: all
 	signoff run signoff/isotol.toml
@@ -41,3 +41,4 @@ signoff: all
 # TESTS
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) -s logic-test

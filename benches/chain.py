@@ -8,15 +8,14 @@ import trim
 import numpy as np
 
 from measure import crossings, edges_per_period, last_edge, settled, wake_periods
-from ngspice import BenchError, Setting, run, waves
+from ngspice import BenchError, bench, run, waves
 
 PATTERN_DELAY = 300e-6  # pattern starts this long after PD release
 PATTERN_HZ = 14e3
 WAKE_PERIODS = 4  # record length after the pattern start, in periods, for the wake row
 REJECT_LENGTH = 830e-6  # every interferer lasts at least as long as five 6 kHz periods
-STEP = 25e-9  # print step
-MAX_STEP = 100e-9  # the carrier sets its own smaller steps by truncation error
-SETTLE_RECORD = 600e-6
+STEP = 100e-9  # first step; the carrier and the clock edges set smaller ones by truncation error
+SETTLE_RECORD = 400e-6
 
 
 def cpu_seconds():
@@ -31,10 +30,10 @@ def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshol
              *macro.envelope_rf(amplitude, start, frequency, pattern_stop),
              # estimated noise of the detector and its load, as a white current into VDET
              f"inoise 0 xchip.xcore.vdet dc 0 trrandom(2 {noise.NOISE_STEP:g} 0 {sigma:.6g} 0)",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option method=gear reltol=1e-3 chgtol=1e-14"]
+             ".control", "set wr_singlescale", "set wr_vecnames", f"option {macro.LOGIC_OPTIONS}"]
     if stop_at_wake:
         lines.append(f"stop when v(wake) > {setting.vdd / 2:g}")
-    lines += [f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
+    lines += [f"tran {STEP:g} {stop:g} 0 {macro.LOGIC_MAX_STEP:g}",
               f"wrdata {name}.txt v(wake) v(xchip.comp) v(xchip.xcore.vamp) v(xchip.xcore.vdet) v(xchip.xcore.vrep)",
               "echo chain_done = 1", ".endc"]
     return "\n".join(lines), start
@@ -107,11 +106,16 @@ def settle(setting, report=print):
         raise BenchError("settle: SETTLE never fell")
     settle_end = falls[0]
     comp_quiet = last_edge(time, data["v(xchip.comp)"], level, macro.RELEASE)
-    # VAMP carries the injected noise: judge its 20 us running mean
-    width = max(1, int(np.searchsorted(time, time[0] + 20e-6)))
-    smooth = np.convolve(data["v(xchip.xcore.vamp)"], np.ones(width) / width, mode="same")
-    inside = time < time[-1] - 20e-6
-    vamp_settled = settled(time[inside], smooth[inside], 1e-3, time[inside][-1])
+    # VAMP carries the injected noise, which wanders its 20 us running mean by about 1 mV once it has
+    # settled: the running mean is judged against its mean over the last 100 us, with the 1 mV of the
+    # plan widened by three sigma of that wander
+    uniform = np.arange(time[0], time[-1], 0.1e-6)
+    smooth = np.convolve(np.interp(uniform, time, data["v(xchip.xcore.vamp)"]), np.ones(200) / 200, mode="valid")
+    centre = uniform[100:100 + smooth.size]
+    tail = centre >= centre[-1] - 100e-6
+    final, wander = float(np.mean(smooth[tail])), float(np.std(smooth[tail]))
+    report(f"vamp_wander_mv = {wander * 1e3:.4g}")
+    vamp_settled = settled(centre, smooth, 1e-3 + 3 * wander, centre[-1], final)
     report(f"settle_end_us = {(settle_end - macro.RELEASE) * 1e6:.4g}")
     report(f"comp_last_edge_us = {(comp_quiet - macro.RELEASE) * 1e6:.4g}")
     report(f"vamp_settled_us = {(vamp_settled - macro.RELEASE) * 1e6:.4g}")
@@ -121,8 +125,4 @@ def settle(setting, report=print):
 
 
 if __name__ == "__main__":
-    try:
-        {"wake": wake, "reject": reject, "settle": settle}[sys.argv[1]](Setting())
-    except BenchError as error:
-        print(f"chain bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("chain", {"wake": wake, "reject": reject, "settle": settle}[sys.argv[1]])

@@ -24,9 +24,11 @@ xchip vdd_macro 0 pd rfin clk thr0 thr1 thr2 thr3 trim wtrim0 wtrim1 wtrim2 wtri
 cwake wake 0 2p
 
 .control
+* the chain's transient settings (benches/macro.py, LOGIC_OPTIONS); SETTLE ends near 150 us,
+* the average spans 20 whole clock periods after it
 option method=gear reltol=1e-4 chgtol=1e-16
-tran 50n 400u 0 0.5u
-meas tran supply avg i(vmeter) from=250u to=400u
+tran 100n 262u 0 1u
+meas tran supply avg i(vmeter) from=180u to=258.125u
 let i_listen_ua = supply * 1e6
 print i_listen_ua
 .endc

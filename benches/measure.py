@@ -51,10 +51,10 @@ def last_edge(time, signal, level, after):
     return float(every.max()) if every.size else after
 
 
-def settled(time, signal, tolerance, end):
-    """First time from which the signal stays within tolerance of its value at the end of the record."""
+def settled(time, signal, tolerance, end, final=None):
+    """First time from which the signal stays within tolerance of its final value (by default its value at end)."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
-    final = float(np.interp(end, time, signal))
+    final = float(np.interp(end, time, signal)) if final is None else final
     outside = np.nonzero(np.abs(signal[time <= end] - final) > tolerance)[0]
     return float(time[outside[-1] + 1]) if outside.size else float(time[0])
 

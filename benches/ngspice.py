@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -100,3 +101,12 @@ def waves(path):
     if data.shape[1] != len(names):
         raise BenchError(f"waveform file {path}: {len(names)} names, {data.shape[1]} columns")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def bench(name, function):
+    """Run a command bench on the corner signoff gives; a BenchError exits non-zero with its message."""
+    try:
+        function(Setting())
+    except BenchError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

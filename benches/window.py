@@ -1,13 +1,16 @@
-import sys
+import numpy as np
 
 import macro
 import trim
-from measure import crossings, wake_periods
-from ngspice import BenchError, Setting, run, waves
+from measure import crossings
+from ngspice import BenchError, bench, run, waves
 
 CLOCK = 1 / macro.CLOCK_HZ
 FIRST_EDGE = macro.RELEASE + 160e-6  # after SETTLE
-PROBES = {"accept_13khz": (13e3, True), "accept_15khz": (15e3, True), "reject_6khz": (6e3, False), "reject_32khz": (32e3, False)}
+THRESHOLD = 15  # WAKE never rises: each probe is read from the period counter
+# one record: each probe is the period that ends at its edge, judged by the counter after it
+PROBES = (("accept_13khz", 13e3, True), ("accept_15khz", 15e3, True), ("reject_32khz", 32e3, False), ("reject_6khz", 6e3, False))
+READ_CLOCKS = 5  # edge to counter: synchroniser, edge flop, counter, and a margin
 
 
 def window_deck(setting, name, code, edges, stop):
@@ -16,34 +19,41 @@ def window_deck(setting, name, code, edges, stop):
     return "\n".join([
         setting.models(), f'.include "{setting.netlist}"', f'.include "{macro.STDCELLS}"',
         f'.include "{setting.root}/spice/isotol_core.spice"', f'.include "{setting.root}/build/logic/isotol_logic.spice"',
-        *[line for line in macro.pins(setting.vdd, threshold=2, trim_mode=False, trim_code=code) if not line.startswith(("xchip", "cwake"))],
+        *[line for line in macro.pins(setting.vdd, threshold=THRESHOLD, trim_mode=False, trim_code=code) if not line.startswith(("xchip", "cwake"))],
         "xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias",
         *(f"xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=2u" for pin in ("ib_det", "ib_amp", "ib_cmp")),
         "xwindow vdd 0 pd dly_rst wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 fire_s fire_l ib_dls ib_dll isotol_window",
         "xlogic vdd 0 clk pd bias_ok thr0 thr1 thr2 thr3 trim comp fire_s fire_l wake settle dly_rst isotol_logic",
         f"vcomp_source comp_source 0 pwl(0 0 {levels})", f"rcomp comp_source comp {macro.PIN_OHMS:g}",
         "cwake wake 0 2p",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option method=gear reltol=1e-3 chgtol=1e-14",
-        f"tran 50n {stop:g} 0 0.5u", f"wrdata {name}.txt v(wake) v(dly_rst) v(fire_s) v(fire_l) v(settle)",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"option {macro.LOGIC_OPTIONS}",
+        f"tran 100n {stop:g} 0 {macro.LOGIC_MAX_STEP:g}", f"wrdata {name}.txt v(wake) v(dly_rst) v(fire_s) v(fire_l) v(settle) " + " ".join(f"v(xlogic.count_{bit}_)" for bit in range(5)),
         "echo window_done = 1", ".endc"])
 
 
-def pulses(period, count, width=5e-6, edge=5e-9):
-    """COMP rising edges every period, each pulse width long, as PWL corners."""
+def pulses(periods, width=5e-6, edge=5e-9):
+    """COMP rising edges at FIRST_EDGE and after each period in turn, each pulse width long, as PWL corners."""
+    rises = [FIRST_EDGE]
+    for period in periods:
+        rises.append(rises[-1] + period)
     corners = []
-    for index in range(count):
-        rise = FIRST_EDGE + index * period
+    for rise in rises:
         corners += [(rise, False), (rise + edge, True), (rise + width, True), (rise + width + edge, False)]
-    return corners
+    return corners, rises
 
 
-def delays(data, level):
-    """Ramp delays of both cells: from a DLY_RST fall to the next FIRE_S and FIRE_L rise."""
+def counter(data, time, level):
+    """The period counter's low four bits (periods still needed) at a time."""
+    return sum(int(np.interp(time, data["time"], data[f"v(xlogic.count_{bit}_)"]) > level) << bit for bit in range(4))
+
+
+def delays(data, level, after):
+    """Ramp delays of both cells: from the first DLY_RST fall after a time to the next FIRE_S and FIRE_L rise."""
     time = data["time"]
     releases = crossings(time, data["v(dly_rst)"], level, "fall")
-    releases = releases[releases > FIRST_EDGE]
+    releases = releases[releases > after]
     if releases.size == 0:
-        raise BenchError("window: DLY_RST never fell after the first COMP edge")
+        raise BenchError("window: DLY_RST never fell after the 6 kHz period began")
     found = {}
     for name in ("fire_s", "fire_l"):
         rises = crossings(time, data[f"v({name})"], level, "rise")
@@ -57,23 +67,29 @@ def delays(data, level):
 def main(setting, report=print):
     code = trim.search(setting, report)
     level = setting.vdd / 2
-    misses, ramps = 0, None
+    corners, rises = pulses([1 / frequency for _, frequency, _ in PROBES])
+    stop = rises[-1] + 30e-6
+    run(setting, "window_probes", window_deck(setting, "window_probes", code, corners, stop), wanted=("window_done",))
+    data = waves(setting.folder / "window_probes.txt")
+    if (data["v(wake)"] > level).any():
+        raise BenchError("window: WAKE rose with a threshold of 15")
 
-    # probes at the limits: with THR = 2, two accepted periods raise WAKE
-    for name, (frequency, accepted) in PROBES.items():
-        period = 1 / frequency
-        stop = FIRST_EDGE + 2 * period + 30e-6
-        run(setting, f"window_{name}", window_deck(setting, f"window_{name}", code, pulses(period, 3), stop), wanted=("window_done",))
-        data = waves(setting.folder / f"window_{name}.txt")
-        woke = wake_periods(data["time"], data["v(wake)"], FIRST_EDGE, period, level) is not None
-        report(f"probe_{name} = {int(woke == accepted)}")
-        misses += woke != accepted
-        if name == "reject_6khz":
-            # the 6 kHz period is longer than both ramps, which run out in full after the first edge
-            ramps = delays(data, level)
-    if ramps is None:
-        raise BenchError("window: no probe period was long enough to show both ramps")
-    short, long = ramps
+    # the first edge latches the polarity and loads the threshold; an accepted period counts one down,
+    # any other reloads it
+    before = counter(data, rises[0] + READ_CLOCKS * CLOCK, level)
+    if before != THRESHOLD:
+        raise BenchError(f"window: the counter holds {before} after the first edge, not {THRESHOLD}")
+    misses = 0
+    for (name, _, accepted), rise in zip(PROBES, rises[1:]):
+        after = counter(data, rise + READ_CLOCKS * CLOCK, level)
+        counted = after == before - 1
+        if not counted and after != THRESHOLD:
+            raise BenchError(f"window: the counter went from {before} to {after} at the {name} probe")
+        report(f"probe_{name} = {int(counted == accepted)}")
+        misses += counted != accepted
+        before = after
+    # the 6 kHz period is longer than both ramps, which run out in full after its first edge
+    short, long = delays(data, level, rises[-2])
     report(f"probe_misses = {misses}")
     report(f"ramp_short_us = {short * 1e6:.4g}")
     report(f"ramp_long_us = {long * 1e6:.4g}")
@@ -86,8 +102,4 @@ def main(setting, report=print):
 
 
 if __name__ == "__main__":
-    try:
-        main(Setting())
-    except BenchError as error:
-        print(f"window bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("window", main)
