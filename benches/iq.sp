@@ -3,22 +3,23 @@ Isotol listening current: no RF, 256 kHz clock, logic on transistors
 .include ../spice/isotol.spice
 
 * SUPPLY AND PINS
+* the host drives PD and CLK 10 mV inside the rails (benches/macro.py, PIN_OFFSET); straps are wires
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_macro 0
-vpd_source pd_source 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
+vpd_source pd_source 0 pwl(0 {vdd-0.01} 10u {vdd-0.01} 10.005u 0.01)
 rpd pd_source pd 1k
-vclk_source clk_source 0 pulse(0 {vdd} 0.977u 2n 2n 1.951u 3.90625u)
+vclk_source clk_source 0 pulse(0.01 {vdd-0.01} 0.977u 2n 2n 1.951u 3.90625u)
 rclk clk_source clk 1k
-rthr0 thr0 vdd 10k
-rthr1 thr1 vdd 10k
-rthr2 thr2 0 10k
-rthr3 thr3 0 10k
-rtrim trim 0 10k
-rwtrim0 wtrim0 0 10k
-rwtrim1 wtrim1 0 10k
-rwtrim2 wtrim2 0 10k
-rwtrim3 wtrim3 0 10k
-rwtrim4 wtrim4 vdd 10k
+vthr0 thr0 vdd 0
+vthr1 thr1 vdd 0
+vthr2 thr2 0 0
+vthr3 thr3 0 0
+vtrim trim 0 0
+vwtrim0 wtrim0 0 0
+vwtrim1 wtrim1 0 0
+vwtrim2 wtrim2 0 0
+vwtrim3 wtrim3 0 0
+vwtrim4 wtrim4 vdd 0
 rsource rfin 0 1156
 xchip vdd_macro 0 pd rfin clk thr0 thr1 thr2 thr3 trim wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 wake isotol
 cwake wake 0 2p

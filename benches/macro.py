@@ -5,8 +5,11 @@ from rf_level import CARRIER_HZ, output_impedance
 
 CLOCK_HZ = 256e3
 CLOCK_EDGE = 2e-9  # host clock edges in the listening benches; see the datasheet
-PIN_OHMS = 1e3  # source impedance of every digital pin driver
-STATIC_OHMS = 10e3  # pins tied by resistors
+PIN_OHMS = 1e3  # source impedance of the host's PD and CLK drivers
+# The host's levels sit 10 mV inside the macro's rails (its own ground and supply). With a pin resting
+# exactly on a rail through its driver, Newton fails for good at a clock edge (docs/failures.md).
+PIN_OFFSET = 10e-3
+# THR, TRIM and WTRIM are strapped to a rail on the chip: wires, no driver
 RELEASE = 10e-6  # PD falls here
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Transients with the logic on transistors. A cell node holds about 1e-15 C: a larger charge tolerance
@@ -29,22 +32,23 @@ def code_bits(code, width=5):
 
 
 def pins(vdd, threshold, trim_mode, trim_code, clock_stopped=None):
-    """Supply, power-down release, clock and the static pins of the macro instance xchip."""
+    """Supply, power-down release, clock and the strapped pins of the macro instance xchip."""
     period = 1 / CLOCK_HZ
+    low, high = PIN_OFFSET, vdd - PIN_OFFSET
     lines = [f"vsupply vdd 0 {vdd}",
-             f"vpd_source pd_source 0 pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + 5e-9:g} 0)",
+             f"vpd_source pd_source 0 pwl(0 {high:g} {RELEASE:g} {high:g} {RELEASE + 5e-9:g} {low:g})",
              f"rpd pd_source pd {PIN_OHMS:g}"]
     if clock_stopped is None:
-        lines.append(f"vclk_source clk_source 0 pulse(0 {vdd} {period / 4:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        lines.append(f"vclk_source clk_source 0 pulse({low:g} {high:g} {period / 4:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
                      f"{period / 2 - CLOCK_EDGE:g} {period:g})")
     else:
-        lines.append(f"vclk_source clk_source 0 {vdd if clock_stopped else 0}")
+        lines.append(f"vclk_source clk_source 0 {high if clock_stopped else low:g}")
     lines.append(f"rclk clk_source clk {PIN_OHMS:g}")
     for bit, level in enumerate(code_bits(threshold, 4)):
-        lines.append(f"rthr{bit} thr{bit} {'vdd' if level else '0'} {STATIC_OHMS:g}")
-    lines.append(f"rtrim trim {'vdd' if trim_mode else '0'} {STATIC_OHMS:g}")
+        lines.append(f"vthr{bit} thr{bit} {'vdd' if level else '0'} 0")
+    lines.append(f"vtrim trim {'vdd' if trim_mode else '0'} 0")
     for bit, level in enumerate(code_bits(trim_code)):
-        lines.append(f"rwtrim{bit} wtrim{bit} {'vdd' if level else '0'} {STATIC_OHMS:g}")
+        lines.append(f"vwtrim{bit} wtrim{bit} {'vdd' if level else '0'} 0")
     lines.append("xchip vdd 0 pd rfin clk thr0 thr1 thr2 thr3 trim wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 wake isotol")
     lines.append("cwake wake 0 2p")
     return lines

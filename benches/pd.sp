@@ -3,23 +3,26 @@ Isotol power-down current: PD high, clock running with the slowest allowed edges
 .include ../spice/isotol.spice
 
 * SUPPLY AND PINS
+* the host drives PD and CLK 10 mV inside the rails (benches/macro.py, PIN_OFFSET); straps are wires
 vsupply vdd 0 {vdd}
-vpd_source pd_source 0 {vdd}
+vpd_source pd_source 0 {vdd-0.01}
 rpd pd_source pd 1k
-vclk_source clk_source 0 pulse(0 {vdd} 0.977u 50n 50n 1.903u 3.90625u)
+vclk_source clk_source 0 pulse(0.01 {vdd-0.01} 0.977u 50n 50n 1.903u 3.90625u)
 rclk clk_source clk 1k
-rhigh_clk clk_high vdd 1k
-rlow_clk clk_low 0 1k
-rthr0 thr0 vdd 10k
-rthr1 thr1 vdd 10k
-rthr2 thr2 0 10k
-rthr3 thr3 0 10k
-rtrim trim 0 10k
-rwtrim0 wtrim0 0 10k
-rwtrim1 wtrim1 0 10k
-rwtrim2 wtrim2 0 10k
-rwtrim3 wtrim3 0 10k
-rwtrim4 wtrim4 vdd 10k
+vclk_high_source clk_high_source 0 {vdd-0.01}
+rhigh_clk clk_high_source clk_high 1k
+vclk_low_source clk_low_source 0 0.01
+rlow_clk clk_low_source clk_low 1k
+vthr0 thr0 vdd 0
+vthr1 thr1 vdd 0
+vthr2 thr2 0 0
+vthr3 thr3 0 0
+vtrim trim 0 0
+vwtrim0 wtrim0 0 0
+vwtrim1 wtrim1 0 0
+vwtrim2 wtrim2 0 0
+vwtrim3 wtrim3 0 0
+vwtrim4 wtrim4 vdd 0
 rsource rfin 0 1156
 
 * one macro each: clock running, stopped high, stopped low

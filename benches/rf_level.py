@@ -81,24 +81,31 @@ def _detector_deck(setting, netlist, source, stop, windows, step):
     return "\n".join(lines)
 
 
-def rf_current(setting, pin_dbm, netlist=None, name="rf"):
-    """Rectified detector current at 5.8 GHz through the board match, drain held by its capacitor: (amps, settled)."""
+def rf_current(setting, pin_dbm, netlist=None, name="rf", lengths=(130, 260, 520)):
+    """Rectified detector current at 5.8 GHz through the board match, drain held by its capacitor: (amps, settled).
+
+    The first run lasts about 22 ns; where its last two 2 ns averages differ by more than 1% (the
+    detector settles more slowly at slow_cold), the run is repeated twice and four times as long."""
     period = 1 / RF_HZ
     count = 12  # whole carrier periods in each average, about 2 ns
-    stop = 1e-9 + 130 * period  # about 22 ns: the match settles in a few ns, the drain is held by its 10 pF
-    windows = [("rest", 0.2e-9, 1e-9), ("early", stop - 2 * count * period, stop - count * period), ("late", stop - count * period, stop)]
     source = [f"vsource source 0 dc 0 sin(0 {available_amplitude(pin_dbm):.6g} {RF_HZ:g} 1n)",
               f"rsource source match_1 {SOURCE_OHMS}",
               f"lmatch match_1 match_2 {MATCH_INDUCTANCE:g}",
               f"rmatch match_2 rfin {2 * math.pi * RF_HZ * MATCH_INDUCTANCE / MATCH_Q:.6g}",
               f"cmatch rfin 0 {MATCH_SHUNT:g}"]
-    # a 3 ps step keeps the averages within 0.5% of a 2 ps run; 5 ps reads 3% low
-    deck = _detector_deck(setting, netlist or setting.netlist, source, stop, windows, "3p")
-    found = run(setting, name, deck, wanted=("rest", "early", "late"))
-    early, late = found["early"] - found["rest"], found["late"] - found["rest"]
-    if late == 0:
-        raise BenchError(f"{name} at {setting.corner}: no rectified current at {pin_dbm} dBm")
-    return abs(late), abs(early - late) <= 0.01 * abs(late)
+    for periods in lengths:
+        stop = 1e-9 + periods * period
+        windows = [("rest", 0.2e-9, 1e-9), ("early", stop - 2 * count * period, stop - count * period), ("late", stop - count * period, stop)]
+        # a 3 ps step keeps the averages within 0.5% of a 2 ps run; 5 ps reads 3% low
+        deck = _detector_deck(setting, netlist or setting.netlist, source, stop, windows, "3p")
+        found = run(setting, name, deck, wanted=("rest", "early", "late"))
+        early, late = found["early"] - found["rest"], found["late"] - found["rest"]
+        if late == 0:
+            raise BenchError(f"{name} at {setting.corner}: no rectified current at {pin_dbm} dBm")
+        settled = abs(early - late) <= 0.01 * abs(late)
+        if settled:
+            break
+    return abs(late), settled
 
 
 def carrier_current(setting, amplitude, name="carrier"):

@@ -224,6 +224,30 @@ module isotol_logic_tb;
     expect_no_unknowns(name);
   endtask
 
+  // BIAS_OK rises just after a clock edge; SETTLE then runs its full length
+  task automatic release_bias(input string name);
+    @(posedge CLK);
+    #100;
+    BIAS_OK = 1'b1;
+    release_time = $realtime;
+    expect_settle(name);
+    expect_no_unknowns(name);
+  endtask
+
+  // DR1: COMP rests high after a false edge; the pattern's first edge is then its falling one
+  task automatic pattern_after_resting_high(input string name);
+    realtime start;
+    COMP = 1'b1;
+    #(200.0e3);
+    start = $realtime;
+    #(PATTERN_PERIOD / 2.0);
+    COMP = 1'b0;
+    #(PATTERN_PERIOD / 2.0);
+    envelope(14.0e3, 5);
+    expect_wake(name, start, 3);
+    expect_no_unknowns(name);
+  endtask
+
   // CASES
   realtime start;
   initial begin
@@ -233,12 +257,7 @@ module isotol_logic_tb;
     check(!outputs_unknown() && WAKE === 1'b0 && SETTLE === 1'b1 && DLY_RST === 1'b1,
           "power-on: outputs defined in reset",
           $sformatf("WAKE %b SETTLE %b DLY_RST %b", WAKE, SETTLE, DLY_RST));
-    @(posedge CLK);
-    #100;
-    BIAS_OK = 1'b1;
-    release_time = $realtime;
-    expect_settle("power-on");
-    expect_no_unknowns("power-on");
+    release_bias("power-on");
 
     // COMP edges during SETTLE are ignored
     leave_power_down(4'd3, 1'b0, "settle");
@@ -281,12 +300,7 @@ module isotol_logic_tb;
           "brown-out: reset at once", $sformatf("woke %b, then WAKE %b SETTLE %b DLY_RST %b",
                                                 woke, WAKE, SETTLE, DLY_RST));
     #(2.0e3);
-    @(posedge CLK);
-    #100;
-    BIAS_OK = 1'b1;
-    release_time = $realtime;
-    expect_settle("brown-out");
-    expect_no_unknowns("brown-out");
+    release_bias("brown-out");
 
     // envelopes outside the window and toggling near the clock
     reject_envelope("reject 6 kHz, THR 3", 6.0e3, 12, 4'd3);
@@ -308,18 +322,10 @@ module isotol_logic_tb;
     expect_no_unknowns("window 10 kHz");
     reject_envelope("window 25 kHz", 25.0e3, 20, 4'd3);
 
-    // DR1: a false edge leaves COMP resting high, the pattern's first edge is its falling one
+    // DR1: a false edge leaves COMP resting high
     power_up(4'd3, 1'b0, "COMP resting high");
     wait_until(release_time + PATTERN_START);
-    COMP = 1'b1;
-    #(200.0e3);
-    start = $realtime;
-    #(PATTERN_PERIOD / 2.0);
-    COMP = 1'b0;
-    #(PATTERN_PERIOD / 2.0);
-    envelope(14.0e3, 5);
-    expect_wake("COMP resting high", start, 3);
-    expect_no_unknowns("COMP resting high");
+    pattern_after_resting_high("COMP resting high");
 
     // DR1: the pattern right after an interferer burst
     power_up(4'd3, 1'b0, "pattern after burst");
@@ -335,15 +341,7 @@ module isotol_logic_tb;
     wait_until(release_time + PATTERN_START);
     envelope(32.0e3, 5);
     #(280.0e3);
-    COMP = 1'b1;
-    #(200.0e3);
-    start = $realtime;
-    #(PATTERN_PERIOD / 2.0);
-    COMP = 1'b0;
-    #(PATTERN_PERIOD / 2.0);
-    envelope(14.0e3, 5);
-    expect_wake("pattern after burst and false edge", start, 3);
-    expect_no_unknowns("pattern after burst and false edge");
+    pattern_after_resting_high("pattern after burst and false edge");
 
     // THR = 0 disables WAKE
     reject_envelope("THR 0", 14.0e3, 20, 4'd0);

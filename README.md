@@ -34,12 +34,12 @@ RESULTS_TABLE
 
 Two commands do all the set-up. The main job builds everything from source (xschem netlists, Yosys
 synthesis of the logic) and runs the whole chain on schematics at typical, printing the wake time in
-pattern periods:
+pattern periods (about an hour on one thread):
 
     make chain
 
-The tests (pytest for the project's measurement code, and the logic's self-checking Icarus bench) run
-with:
+The tests (pytest for the project's measurement code, and the logic's self-checking Icarus bench on the
+RTL and on the synthesised gates) run with:
 
     make test
 

@@ -92,6 +92,10 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   now judged against its mean over the last 100 us, with the plan's 1 mV widened by three sigma of that
   wander (printed as vamp_wander_mv): 54 us on the same record.
 
+- **The 5.8 GHz calibration failed at slow_cold**: the last two 2 ns averages of the 22 ns run differed
+  by 3.3%. Where they differ by more than 1%, the run is repeated twice and four times as long; at
+  slow_cold the 46 ns run agrees within 0.3%.
+
 ## Simulation
 
 - **The logic counted SETTLE wrong and raised WAKE with no COMP edge on transistors**, while the same
@@ -102,7 +106,10 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **"Timestep too small" at a clock edge, at a node resting on a rail**: PD, CLK, THR0, COMP, or the
   inner node of a buffer driving PD, after 15-130 us of a chain run with chgtol = 1e-15 C. Newton failed
   at every step size down to 1e-18 s. A NOR2 clock gate and four flops with PD held at 0 V through
-  1 kOhm reproduce it; PD held at +-10 mV does not fail. The cause is not found: looser Newton
+  1 kOhm reproduce it; PD held at +-10 mV does not fail. With chgtol = 1e-16 C and reltol = 1e-4 the
+  chain still stopped so at PD's release at fast_hot and at 89 us at slow_cold. The host's PD and CLK
+  levels now sit 10 mV inside the rails (a host's own ground and supply), and the strapped pins are
+  wires. The cause is not found: looser Newton
   tolerances (vntol up to 1e-4 V, abstol 1e-11 A), a 1 TOhm shunt on every node, gmin 1e-11, ideal
   pin drivers and kit buffers as pin drivers each still failed in at least one run, and with
   trapezoidal integration the reset synchroniser changed at a falling clock edge. Runs with
