@@ -15,7 +15,7 @@ PATTERN_HZ = 14e3
 WAKE_PERIODS = 4  # record length after the pattern start, in periods, for the wake row
 REJECT_LENGTH = 830e-6  # every interferer lasts at least as long as five 6 kHz periods
 STEP = 100e-9  # first step; the carrier and the clock edges set smaller ones by truncation error
-SETTLE_RECORD = 400e-6
+SETTLE_RECORD = 350e-6
 
 
 def cpu_seconds():

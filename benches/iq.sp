@@ -26,10 +26,10 @@ cwake wake 0 2p
 
 .control
 * the chain's transient settings (benches/macro.py, LOGIC_OPTIONS); SETTLE ends near 150 us,
-* the average spans 20 whole clock periods after it
+* the average spans ten whole clock periods after it
 option method=gear reltol=1e-4 chgtol=1e-16
-tran 100n 262u 0 1u
-meas tran supply avg i(vmeter) from=180u to=258.125u
+tran 100n 222u 0 1u
+meas tran supply avg i(vmeter) from=180u to=219.0625u
 let i_listen_ua = supply * 1e6
 print i_listen_ua
 .endc

@@ -60,9 +60,12 @@ def quiet_rf():
 
 
 def envelope_rf(amplitude, start, frequency, stop, edge=1e-6):
-    """An on-off-keyed 2 MHz carrier, 50% duty, from start to stop, through the match's output impedance."""
+    """An on-off-keyed 2 MHz carrier, 50% duty, from start to stop, through the match's output impedance.
+
+    Envelope edges are 1 us, or a tenth of the period for the fast interferers (270 kHz)."""
     resistance, inductance = output_impedance()
     period = 1 / frequency
+    edge = min(edge, period / 10)
     if edge * 2 >= period / 2:
         raise BenchError(f"envelope edges of {edge:g} s do not fit a {frequency:g} Hz envelope")
     return [f"venvelope envelope 0 pulse(0 1 {start:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})",

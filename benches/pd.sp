@@ -38,10 +38,11 @@ cwake_low wake_low 0 2p
 
 .control
 option method=gear reltol=1e-4 chgtol=1e-16
-tran 50n 100u 0 0.5u
-meas tran running avg i(vmeter_running) from=60u to=100u
-meas tran high avg i(vmeter_high) from=60u to=100u
-meas tran low avg i(vmeter_low) from=60u to=100u
+* ten whole clock periods after 30 us of settling
+tran 100n 70u 0 1u
+meas tran running avg i(vmeter_running) from=30.9375u to=70u
+meas tran high avg i(vmeter_high) from=30.9375u to=70u
+meas tran low avg i(vmeter_low) from=30.9375u to=70u
 let i_pd_na = running * 1e9
 print i_pd_na
 let i_pd_na = high * 1e9

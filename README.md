@@ -28,7 +28,35 @@ window edge is a fixed multiple of R*C, independent of mobility and supply.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of commit 7ddd5e2 on a clean clone (`bash .ci/run`, 8 cores, 2026-12-21;
+the records of the pd, iq and settle benches were shortened after it),
+all on the schematics (no layout is extracted yet); "not measured" rows are on signoff/pending with
+their reasons. The model column is empty: the real-number model is not built yet.
+
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| listen_current (uA) | <= 12 | 7.72 | - | - | iq |
+| powerdown_current (nA) | <= 300 | 18.2 | 1.04 | **878** (pending) | pd |
+| settle_time (us) | <= 300 | 137.5 | no figure (pending) | 133.6 | settle |
+| wake_time (periods) | <= 4 | 3.19 | no figure (pending) | 3.19 | wake |
+| function_typical (periods) | <= 4 | 3.19 | - | - | wake |
+| sensitivity_46dbm, stretch (periods) | <= 4 | not finished in this run | - | - | wake |
+| window_low_edge (kHz) | 6 to 13 | 8.57-9.19 | no figure (pending) | no figure (pending) | window |
+| window_high_edge (kHz) | 15 to 32 | 19.75-23.36 | no figure (pending) | no figure (pending) | window |
+| quiet_typical, quiet (wakes) | 0 | not measured (pending) | not measured | not measured | reject |
+| comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.035 | 0.039 | 0.034 | comp |
+| amp_stability (deg, smaller state, worst sample) | >= 45 | 76.1 | 86.2 | 63.4 | amp |
+| bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup |
+| logic_bench (failures) | 0 | 0 (RTL and gates) | - | - | logic (Icarus) |
+| model_agreement (dB) | <= 1.5 | not built (pending) | - | - | model |
+
+Other figures of the same run (schematic): rectified detector current at -40 dBm and 5.8 GHz 223 nA
+at tt (298 nA with the quasi-static model), 204 nA at slow_cold, 234 nA at fast_hot, reached by a
+2 MHz carrier of 409, 254 and 748 mV at RFIN in six runs each; trim codes 11, 2 and 28 (tt,
+slow_cold, fast_hot); injected detector noise 202, 174 and 218 uV rms (0.5-60 kHz, from .noise);
+comparator hysteresis 22.1, 19.4 and 22.5 mV (mean of 30 samples); reference current 100, 56 and
+193 nA, BIAS_OK 3.5, 7.5 and 2.0 us after PD's release; amplifier gain 14.1 dB, high-pass corner
+1.04 kHz and 1.88 uA at tt.
 
 ## Use
 
@@ -50,7 +78,15 @@ it. Rows not met yet, and parts not built yet, are listed in signoff/pending, wh
 
 ## Simulation time
 
-SIMULATION_TIME
+Measured in the same run, each chain run on one thread with seven others beside it on 8 cores
+(DR8). The logic's 1152 transistors dominate every step: the chain at tt takes 89 ms a step
+(wake run: 52,600 steps, 4,688 s of CPU for 538 us, 8.7 s a simulated microsecond), 16 times the
+plan's 3-minute cap for a wake run. Other runs: settle (400 us) 48 min of CPU, window (one run, 532 us)
+66 min, listening current (262 us) 37 min. A reject record of at least 1150 us would take over two
+hours, against DR8's 5-minute cap: the reject runs are given that cap and stop at it, so the quiet
+rows are not measured (signoff/pending). The whole sign-off took over two hours of wall time on
+8 cores in this run, with other simulations beside it, far over DR8's 200 thread-minutes; on 2
+cores it would not fit CI's two hours.
 
 ## Folders
 

@@ -96,6 +96,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   by 3.3%. Where they differ by more than 1%, the run is repeated twice and four times as long; at
   slow_cold the 46 ns run agrees within 0.3%.
 
+- **The 270 kHz reject run stopped before simulating**: its 1 us envelope edges do not fit a 3.7 us
+  period. The edges are a tenth of the period for envelopes faster than 100 kHz.
+
 ## Simulation
 
 - **The logic counted SETTLE wrong and raised WAKE with no COMP edge on transistors**, while the same
