@@ -12,7 +12,7 @@ from ngspice import BenchError, bench, run, waves
 
 PATTERN_DELAY = 300e-6  # pattern starts this long after PD release
 PATTERN_HZ = 14e3
-WAKE_PERIODS = 4  # record length after the pattern start, in periods, for the wake row
+WAKE_PERIODS = 4.25  # record after the pattern start, in periods: just past the row's 4 (DR8: shorter records)
 REJECT_LENGTH = 830e-6  # every interferer lasts at least as long as five 6 kHz periods
 STEP = 100e-9  # first step; the carrier and the clock edges set smaller ones by truncation error
 SETTLE_RECORD = 350e-6
@@ -53,7 +53,7 @@ def wake(setting, report=print):
     pin_dbm, threshold = setting.parameter("pin_dbm"), int(setting.parameter("thr"))
     code, amplitude, sigma = prepare(setting, pin_dbm, report, compare_quasi_static=True)
     period = 1 / PATTERN_HZ
-    stop = macro.RELEASE + PATTERN_DELAY + (WAKE_PERIODS + 1) * period
+    stop = macro.RELEASE + PATTERN_DELAY + WAKE_PERIODS * period
     deck, start = chain_deck(setting, "wake_chain", amplitude, PATTERN_HZ, stop, stop, threshold, code, sigma, True)
     began = cpu_seconds()
     run(setting, "wake_chain", deck, wanted=("chain_done",))

@@ -40,7 +40,7 @@ their reasons. The model column is empty: the real-number model is not built yet
 | settle_time (us) | <= 300 | 137.5 | no figure (pending) | 133.6 | settle |
 | wake_time (periods) | <= 4 | 3.19 | no figure (pending) | 3.19 | wake |
 | function_typical (periods) | <= 4 | 3.19 | - | - | wake |
-| sensitivity_46dbm, stretch (periods) | <= 4 | not finished in this run | - | - | wake |
+| sensitivity_46dbm, stretch (periods) | <= 4 | 3.25 | - | - | wake |
 | window_low_edge (kHz) | 6 to 13 | 8.57-9.19 | no figure (pending) | no figure (pending) | window |
 | window_high_edge (kHz) | 15 to 32 | 19.75-23.36 | no figure (pending) | no figure (pending) | window |
 | quiet_typical, quiet (wakes) | 0 | not measured (pending) | not measured | not measured | reject |
@@ -84,9 +84,11 @@ Measured in the same run, each chain run on one thread with seven others beside 
 plan's 3-minute cap for a wake run. Other runs: settle (400 us) 48 min of CPU, window (one run, 532 us)
 66 min, listening current (262 us) 37 min. A reject record of at least 1150 us would take over two
 hours, against DR8's 5-minute cap: the reject runs are given that cap and stop at it, so the quiet
-rows are not measured (signoff/pending). The whole sign-off took over two hours of wall time on
-8 cores in this run, with other simulations beside it, far over DR8's 200 thread-minutes; on 2
-cores it would not fit CI's two hours.
+rows are not measured (signoff/pending). The sign-off's spec check took 117 minutes of wall time
+on 8 cores in this run (about 122 for the whole `.ci/run`, with other simulations beside it), some
+700 thread-minutes against DR8's 200; the last wake run (-46 dBm, 83 min) starts only once the
+comparator's 90 mismatch samples are done. On 2 cores it would not fit CI's two hours. After this
+run the pd, iq and settle records were shortened and the wake record ends at 4.25 periods.
 
 ## Folders
 
