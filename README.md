@@ -62,7 +62,7 @@ comparator hysteresis 22.1, 19.4 and 22.5 mV (mean of 30 samples); reference cur
 
 Two commands do all the set-up. The main job builds everything from source (xschem netlists, Yosys
 synthesis of the logic) and runs the whole chain on schematics at typical, printing the wake time in
-pattern periods (about an hour on one thread):
+pattern periods (about 80 minutes on one thread):
 
     make chain
 
@@ -79,14 +79,14 @@ it. Rows not met yet, and parts not built yet, are listed in signoff/pending, wh
 ## Simulation time
 
 Measured in the same run, each chain run on one thread with seven others beside it on 8 cores
-(DR8). The logic's 1152 transistors dominate every step: the chain at tt takes 89 ms a step
-(wake run: 52,600 steps, 4,688 s of CPU for 538 us, 8.7 s a simulated microsecond), 16 times the
+(DR8). The logic's 1152 transistors are three quarters of the chain's devices; the chain at tt takes 89 ms a step
+(wake run: 52,600 steps, 4,688 s of CPU for 538 us, 8.7 s a simulated microsecond), 26 times the
 plan's 3-minute cap for a wake run. Other runs: settle (400 us) 48 min of CPU, window (one run, 532 us)
 66 min, listening current (262 us) 37 min. A reject record of at least 1150 us would take over two
 hours, against DR8's 5-minute cap: the reject runs are given that cap and stop at it, so the quiet
 rows are not measured (signoff/pending). The sign-off's spec check took 117 minutes of wall time
-on 8 cores in this run (about 122 for the whole `.ci/run`, with other simulations beside it), some
-700 thread-minutes against DR8's 200; the last wake run (-46 dBm, 83 min) starts only once the
+on 8 cores in this run (about 122 for the whole `.ci/run`, with other simulations beside it), an
+estimated 650 thread-minutes (the sum of its runs' times) against DR8's 200; the last wake run (-46 dBm, 83 min) starts only once the
 comparator's 90 mismatch samples are done. On 2 cores it would not fit CI's two hours. After this
 run the pd, iq and settle records were shortened and the wake record ends at 4.25 periods.
 
