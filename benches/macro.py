@@ -13,9 +13,9 @@ PIN_OFFSET = 10e-3
 RELEASE = 10e-6  # PD falls here
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Transients with the logic on transistors. A cell node holds about 1e-15 C: a larger charge tolerance
-# lets gear step over a clock edge and a flop lands wrong, at 1e-15 C Newton often fails for good at a
-# node resting on a rail, and with reltol = 1e-3 a toggle flop toggles twice on one edge
-# (docs/failures.md, simulation).
+# lets gear step over a clock edge and a flop lands wrong, and with reltol = 1e-3 a toggle flop toggles
+# twice on one edge. Newton still fails for good now and then at a node resting on a rail, more often
+# at the looser settings (docs/failures.md, simulation).
 LOGIC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 LOGIC_MAX_STEP = 1e-6
 

@@ -106,18 +106,21 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   charge of a standard-cell node, so gear stepped over a clock edge in one step of about 0.6 ns and some
   flops landed in the wrong state: SETTLE lasted 15-18 clocks instead of 32. Every transient with the
   logic on transistors now runs with chgtol = 1e-16 C (benches/macro.py, LOGIC_OPTIONS).
-- **"Timestep too small" at a clock edge, at a node resting on a rail**: PD, CLK, THR0, COMP, or the
-  inner node of a buffer driving PD, after 15-130 us of a chain run with chgtol = 1e-15 C. Newton failed
-  at every step size down to 1e-18 s. A NOR2 clock gate and four flops with PD held at 0 V through
-  1 kOhm reproduce it; PD held at +-10 mV does not fail. With chgtol = 1e-16 C and reltol = 1e-4 the
-  chain still stopped so at PD's release at fast_hot and at 89 us at slow_cold. The host's PD and CLK
-  levels now sit 10 mV inside the rails (a host's own ground and supply), and the strapped pins are
-  wires. The cause is not found: looser Newton
-  tolerances (vntol up to 1e-4 V, abstol 1e-11 A), a 1 TOhm shunt on every node, gmin 1e-11, ideal
-  pin drivers and kit buffers as pin drivers each still failed in at least one run, and with
-  trapezoidal integration the reset synchroniser changed at a falling clock edge. Runs with
-  chgtol = 1e-16 C held (the setting of the item above); they take about 1.6 times the steps of
-  1e-15 C.
+- **"Timestep too small" at a clock edge, at a node resting on a rail; not fixed.** PD, CLK, THR0, COMP,
+  or the inner node of a buffer driving PD, after 15-130 us of a chain run with chgtol = 1e-15 C.
+  Newton failed at every step size down to 1e-18 s. A NOR2 clock gate and four flops with PD held at
+  0 V through 1 kOhm reproduce it; PD held at +-10 mV does not fail. The cause is not found. Attempts,
+  each of which still failed in at least one run: looser Newton tolerances (vntol up to 1e-4 V, abstol
+  1e-11 A), a 1 TOhm shunt on every node, gmin 1e-11, ideal pin drivers, kit buffers as pin drivers,
+  chgtol = 1e-16 C with reltol = 1e-3 or 1e-4 (tighter steps made it rarer: the tt runs held); with
+  trapezoidal integration the reset synchroniser changed at a falling clock edge. In the sign-off run
+  of commit bd946e6 the chain stopped so at PD's release at fast_hot and at 89 us at slow_cold. The
+  host's PD and CLK levels now sit 10 mV inside the rails and the strapped pins are wires: in the run
+  of commit 7ddd5e2 the fast_hot settle and wake runs then passed PD's release, but the slow_cold
+  settle, wake and window runs still stopped (at 85, 73 and 77 us, node PD) and the fast_hot window
+  run at PD's release. Those rows stay pending (chain_convergence). The level offset works round a
+  simulator failure, not a circuit one; it is kept because a host's levels are never exactly on the
+  macro's rails, and the cause is still to be found.
 - **A toggle flop toggled twice on one COMP edge, so the chain never woke at tt.** The first chain run
   on transistors showed COMP at the 14 kHz pattern but no WAKE within 4.5 periods, and the window run
   read a 15 kHz period as rejected: the COMP-clocked rise toggle changed at both edges of one pulse,
