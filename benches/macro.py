@@ -7,7 +7,7 @@ CLOCK_HZ = 256e3
 CLOCK_EDGE = 2e-9  # host clock edges in the listening benches; see the datasheet
 PIN_OHMS = 1e3  # source impedance of the host's PD and CLK drivers
 # The host's levels sit 10 mV inside the macro's rails (its own ground and supply). With a pin resting
-# exactly on a rail through its driver, Newton fails for good at a clock edge (docs/failures.md).
+# exactly on a rail through its driver, Newton fails for good at a clock edge (doc/failures.md).
 PIN_OFFSET = 10e-3
 # THR, TRIM and WTRIM are strapped to a rail on the chip: wires, no driver
 RELEASE = 10e-6  # PD falls here
@@ -15,7 +15,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 # Transients with the logic on transistors. A cell node holds about 1e-15 C: a larger charge tolerance
 # lets gear step over a clock edge and a flop lands wrong, and with reltol = 1e-3 a toggle flop toggles
 # twice on one edge. Newton still fails for good now and then at a node resting on a rail, more often
-# at the looser settings (docs/failures.md, simulation).
+# at the looser settings (doc/failures.md, simulation).
 LOGIC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 LOGIC_MAX_STEP = 1e-6
 

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan and worked concrete cases through it. A second round of cases, found by reading the plan
 and the specification, followed once the first circuits existed. Each finding below was fixed in
 the plan or the design; no limit was eased. The run that covers each one is named in the last
-column, and docs/review.md gives its state after the latest run.
+column, and doc/review.md gives its state after the latest run.
 
 .. list-table::
    :header-rows: 1

@@ -100,4 +100,4 @@ run the pd, iq and settle records were shortened and the wake record ends at 4.2
 | benches/ | ngspice decks and the command benches (RF calibration, trim search, chain runs) |
 | signoff/ | sign-off configuration, the locked limits and corners, the pending list |
 | tests/ | tests of the measurement code (cases/, fixtures/) and planted faults (faults/) |
-| doc/, docs/ | design review, review state, design failures |
+| doc/ | design review, review state, design failures |
