@@ -7,9 +7,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain test signoff clean check-tools
 
-all: netlists logic
+all: netlists logic cosim
 
 include rtl/logic.mk
+
+# CO-SIMULATED LOGIC
+# The chain transients run the gate netlist in Icarus through ngspice's d_cosim.
+COSIM := build/logic/isotol_logic_cosim.vvp
+.PHONY: cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/isotol_logic_cosim.sv build/logic/isotol_logic.v
+	@iverilog -g2012 -s isotol_logic_cosim -o $@ $^ $(LOGIC_MODELS) >build/logic/cosim.log 2>&1 \
+	  || { cat build/logic/cosim.log; rm -f $@; exit 1; }
 
 check-tools:
 	@for tool in xschem ngspice yosys signoff; do \

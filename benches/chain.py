@@ -30,7 +30,7 @@ def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshol
              *macro.envelope_rf(amplitude, start, frequency, pattern_stop),
              # estimated noise of the detector and its load, as a white current into VDET
              f"inoise 0 xchip.xcore.vdet dc 0 trrandom(2 {noise.NOISE_STEP:g} 0 {sigma:.6g} 0)",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"option {macro.LOGIC_OPTIONS}"]
+             ".control", "set wr_singlescale", "set wr_vecnames", *macro.options(setting)]
     if stop_at_wake:
         lines.append(f"stop when v(wake) > {setting.vdd / 2:g}")
     lines += [f"tran {STEP:g} {stop:g} 0 {macro.LOGIC_MAX_STEP:g}",

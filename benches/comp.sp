@@ -5,13 +5,20 @@ Isotol comparator: offset over hysteresis, delay and current
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/xschem/bias.spice
 .include ../build/xschem/comp.spice
 .option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS
+* the reference's other outputs sink into diodes, as the blocks' input mirrors do
 VDD vdd 0 {vdd}
 VCOMPSUP vdd vddc 0
-IIB vddc ib 100n
+xbias vdd 0 pd ib_det ib_amp ib ib_dls ib_dll bias_ok bias
+xload_det ib_det ib_det 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xload_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xload_dls ib_dls ib_dls 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xload_dll ib_dll ib_dll 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+COK bias_ok 0 5f
 
 * CONTROL INPUTS
 VPD pdin 0 0
@@ -72,5 +79,6 @@ meas tran t_cross_fall when v(vamp)=v(xdut.ref) fall=1 from=140u
 meas tran t_comp_fall when v(comp)=$half fall=1 from=140u
 let t_delay_us = max(t_comp_rise - t_cross_rise, t_comp_fall - t_cross_fall)*1e6
 print t_delay_us
+
 .endc
 .end

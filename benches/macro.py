@@ -1,4 +1,7 @@
 import math
+import os
+import shutil
+from pathlib import Path
 
 from ngspice import BenchError
 from rf_level import CARRIER_HZ, output_impedance
@@ -6,23 +9,74 @@ from rf_level import CARRIER_HZ, output_impedance
 CLOCK_HZ = 256e3
 CLOCK_EDGE = 2e-9  # host clock edges in the listening benches; see the datasheet
 PIN_OHMS = 1e3  # source impedance of the host's PD and CLK drivers
-# The host's levels sit 10 mV inside the macro's rails (its own ground and supply). With a pin resting
-# exactly on a rail through its driver, Newton fails for good at a clock edge (doc/failures.md).
-PIN_OFFSET = 10e-3
 # THR, TRIM and WTRIM are strapped to a rail on the chip: wires, no driver
 RELEASE = 10e-6  # PD falls here
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-# Transients with the logic on transistors. A cell node holds about 1e-15 C: a larger charge tolerance
-# lets gear step over a clock edge and a flop lands wrong, and with reltol = 1e-3 a toggle flop toggles
-# twice on one edge. Newton still fails for good now and then at a node resting on a rail, more often
-# at the looser settings (doc/failures.md, simulation).
+COSIM_LOGIC = "build/logic/isotol_logic_cosim.vvp"
+
+# TRANSIENT SETTINGS
+# With the logic on transistors a cell node holds about 1e-15 C: a larger charge tolerance lets gear
+# step over a clock edge and a flop lands wrong, and with reltol = 1e-3 a toggle flop toggles twice
+# on one edge. With the logic co-simulated only its boundary cells are in the matrix, and reltol
+# 1e-3 holds; chgtol stays at 1e-16, without which the bias start-up stops at slow_cold. Any XSPICE
+# device drops trtol to 1, which doubles the points: xtrtol puts the default 7 back.
 LOGIC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+COSIM_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
+COSIM_CONTROL = "set xtrtol=7"
 LOGIC_MAX_STEP = 1e-6
 
 
-def netlist(setting):
-    """The macro: the bench's cells as signoff gives them, the kit's standard cells and the levels above."""
-    return "\n".join([f'.include "{setting.netlist}"', f'.include "{STDCELLS}"', f'.include "{setting.root}/spice/isotol.spice"'])
+def logic_view(setting):
+    """How a chain bench runs the logic: its gate netlist co-simulated, or on transistors (ISOTOL_LOGIC)."""
+    view = setting.environ.get("ISOTOL_LOGIC", "cosim")
+    if view not in ("cosim", "transistors"):
+        raise BenchError(f"ISOTOL_LOGIC={view}: neither cosim nor transistors")
+    return view
+
+
+def libvvp():
+    """Icarus's simulation engine as a library, installed beside ngspice's code models."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on the PATH")
+    library = Path(ngspice).resolve().parent.parent / "lib" / "ngspice" / "libvvp.so"
+    if not library.exists():
+        raise BenchError(f"no {library}: d_cosim needs Icarus's libvvp")
+    return library
+
+
+def netlist(setting, view=None):
+    """The macro: the bench's cells as signoff gives them, the kit's standard cells and the levels above.
+
+    With the logic co-simulated, the bridges sit at half the supply: a band between two thresholds
+    gives X, and an X on a clock pin is a false edge."""
+    view = view or logic_view(setting)
+    lines = [f'.include "{setting.netlist}"', f'.include "{STDCELLS}"']
+    if view == "transistors":
+        return "\n".join(lines + [f'.include "{setting.root}/spice/isotol.spice"'])
+    logic = setting.root / COSIM_LOGIC
+    if not logic.exists():
+        raise BenchError(f"no {logic}: run make logic")
+    half = setting.vdd / 2
+    return "\n".join(lines + [
+        f'.include "{setting.root}/spice/isotol_cosim.spice"',
+        f'.model logic_gates d_cosim simulation="ivlng" sim_args=["{logic}"] lib_args=["{libvvp()}"]',
+        f".model logic_in adc_bridge(in_low={half:g} in_high={half:g})",
+        f".model logic_out dac_bridge(out_low=0 out_high={setting.vdd:g} t_rise=100p t_fall=100p)"])
+
+
+def logic_instance(setting, nets):
+    """The logic alone between the given nets, and the name of its period counter's bit N."""
+    if logic_view(setting) == "transistors":
+        return f"xlogic {nets} isotol_logic", "v(xlogic.count_{bit}_)"
+    return f"xlogic {nets} isotol_logic_cosim", "v(xlogic.count_{bit})"
+
+
+def options(setting):
+    """The .control lines that set a chain transient up for the logic view of the bench."""
+    if logic_view(setting) == "transistors":
+        return [f"option {LOGIC_OPTIONS}"]
+    return [COSIM_CONTROL, f"option {COSIM_OPTIONS}"]
 
 
 def code_bits(code, width=5):
@@ -34,7 +88,7 @@ def code_bits(code, width=5):
 def pins(vdd, threshold, trim_mode, trim_code, clock_stopped=None):
     """Supply, power-down release, clock and the strapped pins of the macro instance xchip."""
     period = 1 / CLOCK_HZ
-    low, high = PIN_OFFSET, vdd - PIN_OFFSET
+    low, high = 0.0, vdd
     lines = [f"vsupply vdd 0 {vdd}",
              f"vpd_source pd_source 0 pwl(0 {high:g} {RELEASE:g} {high:g} {RELEASE + 5e-9:g} {low:g})",
              f"rpd pd_source pd {PIN_OHMS:g}"]

@@ -15,19 +15,20 @@ READ_CLOCKS = 5  # edge to counter: synchroniser, edge flop, counter, and a marg
 
 def window_deck(setting, name, code, edges, stop):
     """Reference, both delay cells and the logic, with COMP driven from the bench through a pin driver."""
-    levels = " ".join(f"{time:.9g} {setting.vdd - macro.PIN_OFFSET if high else macro.PIN_OFFSET:g}" for time, high in edges)
+    levels = " ".join(f"{time:.9g} {setting.vdd if high else 0:g}" for time, high in edges)
+    logic, count = macro.logic_instance(setting, "vdd 0 clk pd bias_ok thr0 thr1 thr2 thr3 trim comp fire_s fire_l wake settle dly_rst")
     return "\n".join([
-        setting.models(), f'.include "{setting.netlist}"', f'.include "{macro.STDCELLS}"',
-        f'.include "{setting.root}/spice/isotol_core.spice"', f'.include "{setting.root}/build/logic/isotol_logic.spice"',
+        setting.models(), macro.netlist(setting),
         *[line for line in macro.pins(setting.vdd, threshold=THRESHOLD, trim_mode=False, trim_code=code) if not line.startswith(("xchip", "cwake"))],
         "xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias",
         *(f"xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=2u" for pin in ("ib_det", "ib_amp", "ib_cmp")),
         "xwindow vdd 0 pd dly_rst wtrim0 wtrim1 wtrim2 wtrim3 wtrim4 fire_s fire_l ib_dls ib_dll isotol_window",
-        "xlogic vdd 0 clk pd bias_ok thr0 thr1 thr2 thr3 trim comp fire_s fire_l wake settle dly_rst isotol_logic",
-        f"vcomp_source comp_source 0 pwl(0 {macro.PIN_OFFSET:g} {levels})", f"rcomp comp_source comp {macro.PIN_OHMS:g}",
+        logic,
+        f"vcomp_source comp_source 0 pwl(0 0 {levels})", f"rcomp comp_source comp {macro.PIN_OHMS:g}",
         "cwake wake 0 2p",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"option {macro.LOGIC_OPTIONS}",
-        f"tran 100n {stop:g} 0 {macro.LOGIC_MAX_STEP:g}", f"wrdata {name}.txt v(wake) v(dly_rst) v(fire_s) v(fire_l) v(settle) " + " ".join(f"v(xlogic.count_{bit}_)" for bit in range(5)),
+        ".control", "set wr_singlescale", "set wr_vecnames", *macro.options(setting),
+        f"tran 100n {stop:g} 0 {macro.LOGIC_MAX_STEP:g}",
+        f"wrdata {name}.txt v(wake) v(dly_rst) v(fire_s) v(fire_l) v(settle) " + " ".join(count.format(bit=bit) for bit in range(5)),
         "echo window_done = 1", ".endc"])
 
 
@@ -44,7 +45,10 @@ def pulses(periods, width=5e-6, edge=5e-9):
 
 def counter(data, time, level):
     """The period counter's low four bits (periods still needed) at a time."""
-    return sum(int(np.interp(time, data["time"], data[f"v(xlogic.count_{bit}_)"]) > level) << bit for bit in range(4))
+    names = [name for name in data if name.startswith("v(xlogic.count_")]
+    if len(names) != 5:
+        raise BenchError(f"window: {len(names)} counter bits in the record, 5 expected")
+    return sum(int(np.interp(time, data["time"], data[name]) > level) << bit for bit, name in enumerate(sorted(names)[:4]))
 
 
 def delays(data, level, after):

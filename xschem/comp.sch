@@ -190,14 +190,14 @@ C {lab_pin.sym} 1940 610 0 1 {name=l115 lab=OUTB}
 C {lab_pin.sym} 1900 640 0 0 {name=l116 lab=OUT}
 C {lab_pin.sym} 1940 670 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 1940 640 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 640 0 0 {name=M26 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 640 0 0 {name=M26 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 610 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 2220 640 0 0 {name=l120 lab=OUTB}
+C {lab_pin.sym} 2220 640 0 0 {name=l120 lab=OUTD}
 C {lab_pin.sym} 2260 670 0 1 {name=l121 lab=COMP}
 C {lab_pin.sym} 2260 640 0 1 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=M27 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 610 0 1 {name=l123 lab=COMP}
-C {lab_pin.sym} 2540 640 0 0 {name=l124 lab=OUTB}
+C {lab_pin.sym} 2540 640 0 0 {name=l124 lab=OUTD}
 C {lab_pin.sym} 2580 670 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 2580 640 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2880 640 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
@@ -212,3 +212,24 @@ C {sg13g2_pr/cap_cpara.sym} 3520 640 0 0 {name=C8 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 3520 610 0 1 {name=l131 lab=B}
 C {lab_pin.sym} 3520 670 0 1 {name=l132 lab=VSS}
 T {wire} 3480 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 1580 800 0 0 {name=l21 lab=OUTB}
+C {lab_pin.sym} 1620 830 0 1 {name=l22 lab=OUTC}
+C {lab_pin.sym} 1620 800 0 1 {name=l23 lab=VDD}
+T {output chain, each stage about twice the last: OUT slews at the mirror current} 1560 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 770 0 1 {name=l30 lab=OUTC}
+C {lab_pin.sym} 1900 800 0 0 {name=l31 lab=OUTB}
+C {lab_pin.sym} 1940 830 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1940 800 0 1 {name=l33 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 800 0 0 {name=M31 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 770 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 2220 800 0 0 {name=l41 lab=OUTC}
+C {lab_pin.sym} 2260 830 0 1 {name=l42 lab=OUTD}
+C {lab_pin.sym} 2260 800 0 1 {name=l43 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 800 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 770 0 1 {name=l50 lab=OUTD}
+C {lab_pin.sym} 2540 800 0 0 {name=l51 lab=OUTC}
+C {lab_pin.sym} 2580 830 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 2580 800 0 1 {name=l53 lab=VSS}
