@@ -10,7 +10,9 @@ import numpy as np
 from measure import crossings, edges_per_period, last_edge, settled, wake_periods
 from ngspice import BenchError, bench, run, waves
 
-PATTERN_DELAY = 300e-6  # pattern starts this long after PD release
+PATTERN_DELAY = 300e-6  # the wake-up pattern starts this long after PD release
+INTERFERER_DELAY = 145e-6  # interferers start as SETTLE ends (134-141 us after release at the three corners)
+AFTER_INTERFERER = 250e-6  # record after the interferer's end, for a late COMP edge with no RF
 PATTERN_HZ = 14e3
 WAKE_PERIODS = 4.25  # record after the pattern start, in periods: just past the row's 4 (DR8: shorter records)
 REJECT_LENGTH = 830e-6  # every interferer lasts at least as long as five 6 kHz periods
@@ -23,8 +25,8 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake):
-    start = macro.RELEASE + PATTERN_DELAY
+def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake, delay=PATTERN_DELAY):
+    start = macro.RELEASE + delay
     lines = [setting.models(), macro.netlist(setting),
              *macro.pins(setting.vdd, threshold=threshold, trim_mode=False, trim_code=code),
              *macro.envelope_rf(amplitude, start, frequency, pattern_stop),
@@ -33,8 +35,8 @@ def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshol
              ".control", "set wr_singlescale", "set wr_vecnames", *macro.options(setting)]
     if stop_at_wake:
         lines.append(f"stop when v(wake) > {setting.vdd / 2:g}")
-    lines += [f"tran {STEP:g} {stop:g} 0 {macro.LOGIC_MAX_STEP:g}",
-              f"wrdata {name}.txt v(wake) v(xchip.comp) v(xchip.xcore.vamp) v(xchip.xcore.vdet) v(xchip.xcore.vrep)",
+    lines += [macro.transient(STEP, stop),
+              f"wrdata {name}.txt v(wake) v(xchip.settle) v(xchip.comp) v(xchip.xcore.vamp) v(xchip.xcore.vdet) v(xchip.xcore.vrep)",
               "echo chain_done = 1", ".endc"]
     return "\n".join(lines), start
 
@@ -68,23 +70,31 @@ def wake(setting, report=print):
 
 
 def reject(setting, report=print):
+    """An on-off interferer from the end of SETTLE: no wake, two COMP edges a period, none after it ends."""
     pin_dbm, threshold = setting.parameter("pin_dbm"), int(setting.parameter("thr"))
     frequency = setting.parameter("fenv_khz") * 1e3
     code, amplitude, sigma = prepare(setting, pin_dbm, report)
     period = 1 / frequency
     count = max(threshold + 2, int(REJECT_LENGTH * frequency + 0.999))
-    pattern_stop = macro.RELEASE + PATTERN_DELAY + count * period
-    stop = pattern_stop + 2 * period
-    deck, start = chain_deck(setting, "reject_chain", amplitude, frequency, pattern_stop, stop, threshold, code, sigma, False)
+    pattern_stop = macro.RELEASE + INTERFERER_DELAY + count * period
+    stop = pattern_stop + AFTER_INTERFERER
+    deck, start = chain_deck(setting, "reject_chain", amplitude, frequency, pattern_stop, stop, threshold, code, sigma, False,
+                             delay=INTERFERER_DELAY)
     began = cpu_seconds()
     run(setting, "reject_chain", deck, wanted=("chain_done",))
     report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")
     data = waves(setting.folder / "reject_chain.txt")
-    woke = wake_periods(data["time"], data["v(wake)"], start, period, setting.vdd / 2) is not None
+    time, level = data["time"], setting.vdd / 2
+    if np.interp(start, time, data["v(xchip.settle)"]) > level:
+        raise BenchError(f"reject: SETTLE is still high when the interferer starts ({(start - macro.RELEASE) * 1e6:.0f} us after release)")
+    woke = wake_periods(time, data["v(wake)"], start, period, level) is not None
     settled = 2 if count > 4 else 1
-    fewest, most = edges_per_period(data["time"], data["v(xchip.comp)"], setting.vdd / 2, start + settled * period, period, count - settled)
+    fewest, most = edges_per_period(time, data["v(xchip.comp)"], level, start + settled * period, period, count - settled)
     report(f"comp_edges_fewest = {fewest}")
     report(f"comp_edges_most = {most}")
+    # the last burst ends half a period before the interferer does, and COMP falls with it
+    after = edges_per_period(time, data["v(xchip.comp)"], level, pattern_stop, AFTER_INTERFERER, 1)[1]
+    report(f"comp_edges_after = {after}")
     report(f"wakes = {int(woke)}")
 
 
@@ -95,7 +105,6 @@ def settle(setting, report=print):
     sigma = noise.trrandom_sigma(noise.injected_current(frequency, density, probe_frequency, impedance))
     stop = macro.RELEASE + SETTLE_RECORD
     deck, _ = chain_deck(setting, "settle_chain", 0.0, PATTERN_HZ, 0.0, stop, 3, trim.NOMINAL_CODE, sigma, False)
-    deck = deck.replace("v(wake) v(xchip.comp)", "v(wake) v(xchip.settle) v(xchip.comp)")
     began = cpu_seconds()
     run(setting, "settle_chain", deck, wanted=("chain_done",))
     report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")

@@ -11,18 +11,20 @@ Isotol delay cell: delay against trim code, reset, power-down, and fed by the bi
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .include ../build/xschem/delay_cell.spice
 .include ../build/xschem/bias.spice
 .option method=gear reltol=1e-4
 
 * SUPPLY AND CONTROL
-VSUP VDD 0 {vdd}
+* powered up from zero (uic): at slow_cold the operating point fails and leaves the cells' latches
+* in a state that fires at the first release
+VSUP VDD 0 pwl(0 0 0.5u {vdd})
 * one cell each on its own supply branch, for its current
 VCL VDD VDDL 0
 VCS VDD VDDS 0
-* DLY_RST: one 3.9 us clock at the start and again at trst; PD from tpd
-VRST DLY_RST 0 pwl(0 {vdd} 3.9u {vdd} 3.901u 0 {trst} 0 {trst+1n} {vdd} {trst+3.9u} {vdd} {trst+3.9u+1n} 0)
+* DLY_RST: 20 us at the start, for the reference to start from any operating point, and one
+* 3.9 us clock at trst; PD from tpd
+VRST DLY_RST 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 {trst} 0 {trst+1n} {vdd} {trst+3.9u} {vdd} {trst+3.9u+1n} 0)
 VPD PD 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 VW0 WTRIM0 0 {b0*vdd}
 VW1 WTRIM1 0 {b1*vdd}
@@ -54,7 +56,7 @@ COK BIAS_OK 0 5f
 
 .control
 * nominal code, reset and power-down
-tran 0.2u 360u
+tran 0.2u 360u 0 1u uic
 let vhalf = 0.5*v(VDD)[0]
 meas tran f_l when v(fire_l)=$&vhalf rise=1
 meas tran f_s when v(fire_s)=$&vhalf rise=1
@@ -68,10 +70,10 @@ meas tran i_l find i(vcl) at=30u
 meas tran i_s find i(vcs) at=30u
 meas tran i_l_pd find i(vcl) at=355u
 meas tran i_s_pd find i(vcs) at=355u
-let t_long_us = 1e6*(f_l - 3.901u)
-let t_short_us = 1e6*(f_s - 3.901u)
-let t_long_bias_us = 1e6*(f_lb - 3.901u)
-let t_short_bias_us = 1e6*(f_sb - 3.901u)
+let t_long_us = 1e6*(f_l - 20.001u)
+let t_short_us = 1e6*(f_s - 20.001u)
+let t_long_bias_us = 1e6*(f_lb - 20.001u)
+let t_short_bias_us = 1e6*(f_sb - 20.001u)
 let t_long_again_us = 1e6*(f_l2 - 183.901u)
 let fire_low_in_reset = fire_rst lt 0.1
 let ramp_reset_mv = 1e3*ramp_rst
@@ -100,12 +102,12 @@ alterparam b0=0
 alterparam b1=0
 alterparam b3=0
 reset
-tran 0.2u 120u
+tran 0.2u 140u 0 1u uic
 let vhalf = 0.5*v(VDD)[0]
 meas tran f_l when v(fire_l)=$&vhalf rise=1
 meas tran f_s when v(fire_s)=$&vhalf rise=1
-let t_long_code0_us = 1e6*(f_l - 3.901u)
-let t_short_code0_us = 1e6*(f_s - 3.901u)
+let t_long_code0_us = 1e6*(f_l - 20.001u)
+let t_short_code0_us = 1e6*(f_s - 20.001u)
 echo "t_long_code0_us = $&t_long_code0_us"
 echo "t_short_code0_us = $&t_short_code0_us"
 alterparam b0=1
@@ -114,12 +116,12 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
-tran 0.2u 260u
+tran 0.2u 280u 0 1u uic
 let vhalf = 0.5*v(VDD)[0]
 meas tran f_l when v(fire_l)=$&vhalf rise=1
 meas tran f_s when v(fire_s)=$&vhalf rise=1
-let t_long_code31_us = 1e6*(f_l - 3.901u)
-let t_short_code31_us = 1e6*(f_s - 3.901u)
+let t_long_code31_us = 1e6*(f_l - 20.001u)
+let t_short_code31_us = 1e6*(f_s - 20.001u)
 echo "t_long_code31_us = $&t_long_code31_us"
 echo "t_short_code31_us = $&t_short_code31_us"
 .endc

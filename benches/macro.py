@@ -11,6 +11,9 @@ CLOCK_EDGE = 2e-9  # host clock edges in the listening benches; see the datashee
 PIN_OHMS = 1e3  # source impedance of the host's PD and CLK drivers
 # THR, TRIM and WTRIM are strapped to a rail on the chip: wires, no driver
 RELEASE = 10e-6  # PD falls here
+# The chain transients power the macro up from zero (uic) with PD high, as a battery insertion does:
+# at slow_cold the operating point of the whole macro fails with a NaN in every stepping method.
+POWER_RAMP = 0.5e-6
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM_LOGIC = "build/logic/isotol_logic_cosim.vvp"
 
@@ -72,6 +75,11 @@ def logic_instance(setting, nets):
     return f"xlogic {nets} isotol_logic_cosim", "v(xlogic.count_{bit})"
 
 
+def transient(step, stop):
+    """The chain's transient line: from zero, through the power-up ramp of pins()."""
+    return f"tran {step:g} {stop:g} 0 {LOGIC_MAX_STEP:g} uic"
+
+
 def options(setting):
     """The .control lines that set a chain transient up for the logic view of the bench."""
     if logic_view(setting) == "transistors":
@@ -89,8 +97,8 @@ def pins(vdd, threshold, trim_mode, trim_code, clock_stopped=None):
     """Supply, power-down release, clock and the strapped pins of the macro instance xchip."""
     period = 1 / CLOCK_HZ
     low, high = 0.0, vdd
-    lines = [f"vsupply vdd 0 {vdd}",
-             f"vpd_source pd_source 0 pwl(0 {high:g} {RELEASE:g} {high:g} {RELEASE + 5e-9:g} {low:g})",
+    lines = [f"vsupply vdd 0 pwl(0 0 {POWER_RAMP:g} {vdd:g})",
+             f"vpd_source pd_source 0 pwl(0 0 {POWER_RAMP:g} {high:g} {RELEASE:g} {high:g} {RELEASE + 5e-9:g} {low:g})",
              f"rpd pd_source pd {PIN_OHMS:g}"]
     if clock_stopped is None:
         lines.append(f"vclk_source clk_source 0 pulse({low:g} {high:g} {period / 4:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "

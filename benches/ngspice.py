@@ -7,7 +7,10 @@ from pathlib import Path
 import numpy as np
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s(?:at|from|with|targ|trig)\b)")
+# A failed operating point falls back to a transient one, which can leave the reference off or a
+# latch undecided: that run is wrong, not merely slow.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Transient op started|"
                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)

@@ -27,7 +27,7 @@ def window_deck(setting, name, code, edges, stop):
         f"vcomp_source comp_source 0 pwl(0 0 {levels})", f"rcomp comp_source comp {macro.PIN_OHMS:g}",
         "cwake wake 0 2p",
         ".control", "set wr_singlescale", "set wr_vecnames", *macro.options(setting),
-        f"tran 100n {stop:g} 0 {macro.LOGIC_MAX_STEP:g}",
+        macro.transient(100e-9, stop),
         f"wrdata {name}.txt v(wake) v(dly_rst) v(fire_s) v(fire_l) v(settle) " + " ".join(count.format(bit=bit) for bit in range(5)),
         "echo window_done = 1", ".endc"])
 
