@@ -4,16 +4,21 @@ Isotol baseband amplifier: loop margin, offset, band, swing, recovery and curren
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/xschem/bias.spice
 .include ../build/xschem/bbamp.spice
 .include ../build/xschem/comp.spice
 .option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS
-* the amplifier's supply current includes its 100 nA bias input
+* the reference feeds the amplifier and the comparator; its other outputs sink into diodes, as
+* the blocks' input mirrors do
 VDD vdd 0 {vdd}
 VAMPSUP vdd vdda 0
-IIB vdda ib 100n
-IIC vdd ibc 100n
+xbias vdd 0 pd ib_det ib ibc ib_dls ib_dll bias_ok bias
+xload_det ib_det ib_det 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xload_dls ib_dls ib_dls 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xload_dll ib_dll ib_dll 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+COK bias_ok 0 5f
 
 * DETECTOR MODEL
 * 200k rhigh and 1 pF on each output. The envelope is a current out of VDET:

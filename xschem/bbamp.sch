@@ -224,12 +224,12 @@ C {lab_pin.sym} 1206 930 0 1 {name=l131 lab=VREF}
 C {lab_pin.sym} 1206 900 0 1 {name=l132 lab=VREF}
 T {holds INP at VREF, matches M19 so injection cancels; well at VREF conducts from below ground} 1146 950 0 0 0.2 0.2 {}
 T {OTA} 0 1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=M21 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=M21 l=4u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} -20 1160 0 0 {name=l134 lab=PB}
 C {lab_pin.sym} 20 1190 0 1 {name=l135 lab=TAIL}
 C {lab_pin.sym} 20 1160 0 1 {name=l136 lab=VDD}
-T {tail 300 nA} -40 1210 0 0 0.2 0.2 {}
+T {tail 450 nA: recovery from overload within 5 us at slow_cold} -40 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1160 0 0 {name=M22 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1130 0 1 {name=l137 lab=TAIL}
 C {lab_pin.sym} 300 1160 0 0 {name=l138 lab=INN}
@@ -261,13 +261,13 @@ C {lab_pin.sym} 2120 1130 0 1 {name=l155 lab=VAMP}
 C {lab_pin.sym} 2080 1160 0 0 {name=l156 lab=O1}
 C {lab_pin.sym} 2120 1190 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 2120 1160 0 1 {name=l158 lab=VSS}
-T {second stage 400 nA, ratio 2.67 to M25} 2060 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2522 1160 0 0 {name=M27 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage 600 nA, ratio 2.67 to M25} 2060 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2522 1160 0 0 {name=M27 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2542 1130 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 2502 1160 0 0 {name=l160 lab=PB}
 C {lab_pin.sym} 2542 1190 0 1 {name=l161 lab=VAMP}
 C {lab_pin.sym} 2542 1160 0 1 {name=l162 lab=VDD}
-T {output source 400 nA} 2482 1210 0 0 0.2 0.2 {}
+T {output source 600 nA} 2482 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2842 1160 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2862 1130 0 1 {name=l163 lab=O1}
 C {lab_pin.sym} 2822 1160 0 0 {name=l164 lab=PD}
