@@ -5,7 +5,7 @@ CELLS := bias envdet bbamp comp delay_cell
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists chain test signoff clean check-tools
+.PHONY: all netlists chain chain-transistors test signoff clean check-tools
 
 all: netlists logic cosim
 
@@ -47,6 +47,13 @@ chain: all
 
 signoff: all
 	signoff run signoff/isotol.toml
+
+# The settle and wake rows with the logic on transistors too, at typical (not in CI: about
+# 80 minutes of one thread each). CORNER=slow_cold or fast_hot runs the attempts at the corners.
+CORNER ?= tt
+chain-transistors: all
+	ISOTOL_LOGIC=transistors signoff sim signoff/isotol.toml settle wake --corner $(CORNER) \
+	  --at pin_dbm=-40 --at thr=3 -j 2 --out build/signoff/transistors-$(CORNER)
 
 # TESTS
 test: all

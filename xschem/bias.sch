@@ -3,7 +3,7 @@ G {}
 K {}
 V {}
 S {* operating-point hint: the start-up loop misleads Newton from zero
-.nodeset v(vgp)=0.55 v(vgn)=0.2 v(d)=0.6 v(dc0)=1.0 v(dc1)=1.0 v(dc2)=1.0}
+.nodeset v(vgp)=0.55 v(vgn)=0.2 v(d)=0.9}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=VSS}
@@ -173,18 +173,27 @@ C {lab_pin.sym} 4520 100 0 1 {name=l113 lab=dc0}
 C {lab_pin.sym} 4480 130 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 4520 160 0 1 {name=l115 lab=dc1}
 C {lab_pin.sym} 4520 130 0 1 {name=l116 lab=VDD}
-T {throttles the copy at low supply} 4610 120 0 0 0 0.2 0.2 {}
+T {throttles the copy below about 0.8 V} 4610 120 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 260 0 0 {name=MPC2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 230 0 1 {name=l117 lab=dc1}
 C {lab_pin.sym} 4480 260 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 4520 290 0 1 {name=l119 lab=dc2}
 C {lab_pin.sym} 4520 260 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 390 0 0 {name=MPDD l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 390 0 0 {name=MPC3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 360 0 1 {name=l121 lab=dc2}
-C {lab_pin.sym} 4480 390 0 0 {name=l122 lab=d}
-C {lab_pin.sym} 4520 420 0 1 {name=l123 lab=d}
+C {lab_pin.sym} 4480 390 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 4520 420 0 1 {name=l123 lab=dc3}
 C {lab_pin.sym} 4520 390 0 1 {name=l124 lab=VDD}
-T {diode: a VSG in the pull-up, whose fall with temperature offsets the reference's rise} 4610 380 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 520 0 0 {name=MPC4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 490 0 1 {name=l125 lab=dc3}
+C {lab_pin.sym} 4480 520 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 4520 550 0 1 {name=l127 lab=dc4}
+C {lab_pin.sym} 4520 520 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 650 0 0 {name=MPC5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 620 0 1 {name=l129 lab=dc4}
+C {lab_pin.sym} 4480 650 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 4520 680 0 1 {name=l131 lab=d}
+C {lab_pin.sym} 4520 650 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 780 0 0 {name=MND l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 750 0 1 {name=l133 lab=d}
 C {lab_pin.sym} 4480 780 0 0 {name=l134 lab=vgn}

@@ -36,6 +36,23 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **A 10:1 current ratio built by width gave 4.7-20 nA over corners.** The ratio is 14 matched units to
   one.
 
+- **BIAS_OK stays high in a 0.6 V dip at ff, 1.32 V, -20 C; not fixed (three attempts).** The trip
+  point is set by a chain of long PMOS throttles against the reference's own current, which rises with
+  temperature: a sweep of the supply (0.4 V to 1.32 V and back, hand deck of the bias alone) put the
+  falling trip at 0.50 V (ff, wcs passives, -20 C) to 0.83 V (ss, 85 C), so at the fast cold crossing
+  BIAS_OK misses the start-up bench's 0.6 V dip (rows bias_ok_dip and bias_ok_clean at fast_hot, -20 C).
+  Attempt 1: a diode-connected PMOS in the pull-up next to the detector node, whose VSG falls with
+  temperature, with two throttles (0.5u/4u): trip 0.63-0.95 V over twelve crossings and every start-up
+  flag met, but the diode couples a fast supply ramp onto the detector node, BIAS_OK rose before the
+  reference ran, switched the start-up off, and the reference started 28 us late at slow_cold (PD held
+  low through a 2 us ramp). It also broke the operating point of decks with the detector at slow_cold.
+  Attempt 2: the diode at the top of the chain (three sizes): no coupling, but trips of 1.0-1.15 V at
+  ss, too close to the 1.08 V supply. Attempt 3: attempt 1 with the detector node's capacitor raised
+  from 20 to 63 and 120 fF against the coupling: the reference started on time, but the 10 ms ramp of
+  the start-up bench stopped with "timestep too small" at the multiplier's gate line at slow_cold,
+  -20 C and at two crossings. The bias cell is back to the landed design; the rows stay on
+  signoff/pending.
+
 ## Delay cells
 
 - **Delay mismatch of 5% (sigma)** with 0.15u/10u PMOS mirror units, more than the trim range could
@@ -50,6 +67,12 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the threshold node.
 - **Floating nodes in series stacks at -20 C made operating points fragile.** One short reset switch and
   a two-input NOR on the combined reset.
+
+- **At slow_cold the first ramps after power-up fire at once.** With the reference started from a
+  supply ramp, a cell fed by the bias raises FIRE right at the release of DLY_RST for about 20 us after
+  the reference has come up (both before and after a one-clock restart), while a cell on an ideal
+  100 nA does not. The chain's SETTLE lasts 125 us and covers it; the delay bench now powers up with
+  DLY_RST held high and times each ramp from a one-clock restart after that.
 
 ## Amplifier and comparator
 
@@ -70,6 +93,20 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **The amplifier bench read 284 degrees of margin for an oscillating amplifier.** Its phase was the
   continuous phase of the loop gain, so a loop past -180 degrees read as a large margin. The margin is
   wrapped into (-180, 180] now; the planted Miller-capacitor fault reads -76 degrees.
+
+- **Overload recovery of 6.0 us at slow_cold** once the amplifier bench took its bias from the
+  reference (56 nA there, not an ideal 100 nA). The tail and the output source are 1.5 times wider
+  (450 and 600 nA at tt): 4.3 us at slow_cold, 2.1 us at tt.
+- **A high-pass corner of 1.99 kHz at fast_hot** against the 2 kHz row, with the reference's 193 nA.
+  Narrower replica-bias devices of the DC feedback (0.4 and 0.45 um for 0.5 um) brought it to 1.78-1.89
+  kHz but made the operating point of the amplifier bench fail at slow_cold (Newton fell back to a
+  transient operating point, which left VAMP 10 mV off), so they stay at 0.5 um and the corner is met
+  with 6 Hz of margin on the schematic.
+- **COMP rose in 5-5.3 ns at slow_cold** with a wider output inverter: OUT slews at the mirror
+  current, and two inverters cannot sharpen it. Four inverters, each about twice the last: 0.10-0.24
+  ns at the three corners and 0.10-0.21 ns at twelve crossings (comp_edge bench). A first measure read
+  8 ns because one step of the 160 us transient spanned the edge; the edges have a short run of their
+  own with the step bounded.
 
 ## Logic
 
@@ -128,3 +165,13 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on their own reproduce it: with reltol = 1e-3 the two toggles changed 14 and 17 times on 9 pulses
   each, with reltol = 1e-4 (and with trtol = 1) once a pulse, as they should. The chain, window, listening
   and power-down runs use reltol = 1e-4 with chgtol = 1e-16 C, about twice the steps of the first run.
+- **The chain's operating point failed at slow_cold with the logic co-simulated** (NaN at every
+  gmin and source step). The chain runs now power the macro up from zero with PD high (uic, 0.5 us
+  ramp), as a battery insertion does: no operating point is needed, and the slow_cold settle, wake and
+  window runs complete.
+- **A failed operating point falls back silently to a transient one**, which at slow_cold left the
+  detector without current (injected noise 35 uV instead of 174 uV, a quasi-static detector current of
+  3 nA). The benches' runner now fails a run whose log shows the fallback.
+- **d_cosim fed the gate netlist nothing through vector ports.** ngspice maps the nodes of a vector
+  port of an Icarus top module from its most significant bit down, so the logic saw its inputs in
+  reverse and never left reset. The co-simulation wrapper has one scalar port for each pin.
