@@ -5,7 +5,7 @@ CELLS := bias envdet bbamp comp delay_cell
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists chain test signoff clean check-tools
+.PHONY: all netlists chain test signoff clean check-tools record model-parameters
 
 all: netlists logic
 
@@ -37,6 +37,20 @@ chain: all
 
 signoff: all
 	signoff run signoff/isotol.toml
+
+# MODEL
+# The 10 s model record of random envelopes takes about 8 minutes of one thread, over the 5 that a
+# sign-off bench may take, so it runs here and its result is kept in the README.
+record: all
+	signoff sim model/record.toml record --corner tt --at thr=12
+
+# The logic bench runs the model with the parameters of a tt model-bench run, kept in model/
+# with the plot of that run's envelope.
+MODEL_RUN := build/signoff/isotol.sim.model/spec/model/tt
+model-parameters: all
+	signoff sim signoff/isotol.toml model --corner tt
+	cp $(MODEL_RUN)/isotol_parameters.svh model/isotol_parameters.svh
+	python3 model/plot_envelope.py $(MODEL_RUN) doc/model_envelope.png
 
 # TESTS
 test: all

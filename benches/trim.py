@@ -16,9 +16,9 @@ def long_ramp_target():
     return LONG_EDGE_TARGET - LATENCY_CLOCKS / macro.CLOCK_HZ
 
 
-def ramp_deck(setting, name, codes):
+def ramp_deck(setting, name, codes, vdd=TRIM_VDD, temp=TRIM_TEMP):
     """Reference and both delay cells; the bench restarts the ramps as trim mode does, one code a ramp."""
-    vdd, start = TRIM_VDD, 20e-6
+    start = 20e-6
     restart, corners = [(0.0, vdd)], {bit: [(0.0, 0.0)] for bit in range(5)}
     for index, code in enumerate(codes):
         release = start + index * (RAMP_WINDOW + 4e-6)
@@ -26,7 +26,7 @@ def ramp_deck(setting, name, codes):
         for bit, level in enumerate(macro.code_bits(code)):
             corners[bit] += [(release - 2e-6, corners[bit][-1][1]), (release - 2e-6 + 5e-9, level * vdd)]
     pwl = lambda points: " ".join(f"{time:.9g} {value:g}" for time, value in points)
-    lines = [setting.models(vdd=vdd, temp=TRIM_TEMP), f'.include "{setting.netlist}"', f'.include "{setting.root}/spice/isotol_core.spice"',
+    lines = [setting.models(vdd=vdd, temp=temp), f'.include "{setting.netlist}"', f'.include "{setting.root}/spice/isotol_core.spice"',
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
              f"vrestart restart_source 0 pwl({pwl(restart)})", f"rrestart restart_source dly_rst {macro.PIN_OHMS:g}",
              *(f"vwtrim{bit} wtrim{bit}_source 0 pwl({pwl(points)})" for bit, points in corners.items()),

@@ -128,3 +128,36 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on their own reproduce it: with reltol = 1e-3 the two toggles changed 14 and 17 times on 9 pulses
   each, with reltol = 1e-4 (and with trtol = 1) once a pulse, as they should. The chain, window, listening
   and power-down runs use reltol = 1e-4 with chgtol = 1e-16 C, about twice the steps of the first run.
+
+## Model
+
+- **The detector law read 1.6 dB low.** It was first taken from the RF calibration's carrier runs, which
+  average the detector current one microsecond after the carrier starts with the drain held by its
+  capacitor. The settled chain draws more: at tt and -40 dBm VDET steps by 43.9 mV where the law gave
+  35 mV. The law now comes from a staircase of settled carrier levels, each step read back through the
+  load's fitted curve.
+- **A linear high-pass put the model 1.65 dB under the transistors.** The model gave 112 mV at VAMP
+  against 136 mV at tt. Between bursts the off-level sagged with the small-signal corner (153 us), while
+  on transistors it hardly moves: the feedback element across Cf is a leakage that saturates once VAMP
+  is more than a few tens of mV above INN. The model now has that element, its pull
+  (V_F/tau)(1 - exp(-w/V_F)), with V_F from the fall of a moderate step in a block run (32 mV at tt).
+  The error fell to 0.31 dB.
+- **The feedback element's fall read negative at slow_cold.** The moderate step was read from 20 us
+  after it, while the cold detector was still settling, so VAMP still rose there. The fall is now read
+  from 40 to 75 us after the step (V_F 29 mV at slow_cold).
+- **The bias run stopped at PD's release at fast_hot** with "timestep too small" at node pd. With a
+  charge tolerance of 1e-16 (as in the chain runs) it runs; the two model-bench runs that release PD
+  set it.
+- **At -20 dBm the model's VAMP stuck at its upper limit.** The amplifier switched between its linear
+  and saturated equations on the state before each step, so a whole input step was taken by the wrong
+  one. The state is now the voltage q that a limitless OTA would hold, and the voltage across Cf
+  follows it, 1/(G+1) as far beyond a limit.
+- **A testbench with parameters that have no default hung vvp.** Icarus does not take such a module as
+  a root, so the kit's cell models became the roots and the bench never ran. The benches give their
+  parameters a default that they refuse, and iverilog is given the root with -s.
+- **The logic bench saw an unknown WAKE at the first clock.** The logic's asynchronous reset was
+  released at time zero before its flops waited on it, so they stayed unknown until a clock edge.
+  BIAS_OK is now unknown until PD is first driven, and the benches assert PD 1 ns into the run, so the
+  reset has a real edge.
+- **A 2 us model step lost 5% of the comparator's edges** in a -20 dBm record of random envelopes
+  (1873 rises in 1981 periods, against 1983 at 1 us). The record runs at 1 us.

@@ -1,0 +1,70 @@
+# Real-number model of the chain
+
+The model (model/isotol_model.sv) is the chain from the carrier at RFIN to WAKE in SystemVerilog. The
+analog blocks are real-valued and sampled at a fixed step, and each pole is stepped by its exponential,
+so the step only has to resolve the envelope (100 ns in the agreement run, 1 us in the long record).
+The logic is the RTL itself, rtl/isotol_logic.sv, instantiated with the kit's cell models. Every
+parameter comes from block runs of the schematic at the corner, made by the model bench
+(benches/model.py) in the same run, and reaches Icarus as a generated include of module parameters.
+
+## Equations
+
+| block | model | parameters and the run that gives them |
+|---|---|---|
+| detector | i = K a^2 (1 + (a/a_k)^2)^((s-2)/2), a the 2 MHz carrier amplitude | a staircase of six settled carrier levels, -6 to +24 dB around the -40 dBm carrier, each drain step read back through the load curve |
+| drain node | C_D dv/dt = i - G_L v - I_L (exp(v/V_L) - 1) | DC sweep of a current drawn from the drain (R_L and the limiter); C_D from the slower of two poles fitted to the drain-to-VDET transimpedance |
+| VDET | tau_2 dVDET/dt = v - VDET | the faster pole of the same fit |
+| amplifier | Cf dw/dt = -Cin du/dt - i_f(w), VAMP = VREST + w within its limits | gain Cin/Cf and the band from the amplifier's AC response at 14 kHz and its -3 dB corners |
+| feedback element | i_f(w) = (V_F Cf / tau) (1 - exp(-w/V_F)) | tau from the high-pass corner, V_F from the fall of a 0.2 V step at VAMP |
+| output limits | beyond a limit INN follows the input and w moves 1/(G+1) as far | VAMP's extremes under large drain currents |
+| comparator | trips at VREF_dyn + offset +- hysteresis/2, VREF_dyn = VAMP low-passed | DC sweeps with the reference held; the reference's AC corner |
+| delay cells | t = t_0 (1 + code (span - 1)/31), k R C with R linear in the code | ramps at codes 0 and 31 at the corner's supply and temperature |
+| bias | BIAS_OK rises t_ready after PD falls | a bias run with PD released through its pin |
+| noise | white current into the drain, white voltage at the amplifier's input, seeded gaussian | .noise of VDET - VREP and of VAMP, 0.5-60 kHz, as in the chain benches (an estimate: ngspice has no noise in transient) |
+
+SETTLE resets both plates of Cf (w = 0), precharges the comparator's reference to VAMP and parks COMP
+low. COMP's edges are placed where the overdrive crossed its threshold, interpolated within the step.
+
+The feedback element is why the amplifier is not a linear high-pass. It is a leakage across Cf, and
+once VAMP is more than a few tens of mV above INN its pull saturates, so a burst's level hardly sags.
+A linear high-pass with the same small-signal corner put the model 1.65 dB under the transistors.
+
+## Agreement
+
+The model bench runs the bias, detector, amplifier and comparator on transistors with the 14 kHz pattern
+at -40 dBm (the 2 MHz carrier of the RF calibration, SETTLE from the bench), and the model with the
+same stimulus and its noise off. The figure is the 14 kHz component of VAMP over the last three of
+five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on 2026-12-21, schematic:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| env_error_db (row model_agreement, <= 1.5 at tt) | 0.37 | 0.04 | 0.12 |
+| model, transistors (mV) | 140.6, 134.8 | 145.8, 145.1 | 117.7, 116.0 |
+| amp_gain_db (row model_amp_gain, 12.5 to 15.5) | 14.10 | 13.98 | 14.23 |
+| detector poles (kHz) | 57.1, 610 | 35.3, 383 | 117, 939 |
+| load at rest (kOhm) | 158.8 | 237.6 | 96.3 |
+| amplifier band (kHz) | 1.04 to 150 | 0.63 to 88 | 1.97 to 251 |
+| V_F (mV) | 34.9 | 28.8 | 43.0 |
+| hysteresis (mV), reference tau (us) | 21.8, 210 | 18.8, 312 | 24.4, 126 |
+| delays at code 0 (us), trim code | 24.0 and 68.8, 11 | 36.8 and 105.2, 2 | 14.3 and 41.0, 28 |
+| noise, detector at VDET and amplifier at VAMP (uV rms) | 202, 228 | 174, 208 | 218, 255 |
+| CPU time of the bench (s) | 249 | about 275 | 248 |
+
+The plot doc/model_envelope.png shows both waveforms of the tt run (`make model-parameters` makes it,
+with the parameter include that the logic bench uses, model/isotol_parameters.svh).
+
+## Long record
+
+`make record` runs 10 s of the model at tt with THR = 12 and a fixed seed: envelopes at -20 dBm whose
+every period draws its own frequency, uniform from 5 to 50 kHz, at 50% duty. A wake-up is counted,
+cleared by a 20 us PD pulse, and the record goes on. It takes about eight minutes of one thread (three
+for the block runs, five for Icarus), more than a sign-off bench may take, so it is not part of the
+sign-off run and the stretch row no_false_wake_record stays on the pending list.
+
+## Logic bench
+
+rtl/tb/isotol_model_tb.sv drives the logic through the chain model with the tt parameters and its
+noise on: 13, 14 and 15 kHz at -40 dBm must wake within THR to THR + 1 periods (THR = 1, 3 and 15),
+6 and 32 kHz must not (THR = 1 and 3), THR = 0 never wakes, PD asserted in mid-pattern clears WAKE at
+once and the chain wakes again after SETTLE, and in TRIM mode WAKE is low for the long delay at the
+trim code plus one clock. It runs on the RTL and on the gate netlist and prints `failures = N`.
