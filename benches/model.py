@@ -314,8 +314,9 @@ def icarus(setting, name, top, testbench, parameters, defines=()):
     return done.stdout
 
 
-def model_envelope(setting, amplitude, name="model_envelope"):
+def model_envelope(setting, amplitude):
     """VAMP of the model with the same stimulus as transistor_envelope, noise off."""
+    name = "model_envelope"  # the testbench's own file name
     top = "isotol_envelope_tb"
     defines = [f"{key}={value:.9g}" for key, value in (
         ("AMPLITUDE", amplitude), ("PATTERN_HZ", PATTERN_HZ), ("RELEASE", macro.RELEASE), ("SETTLE_END", SETTLE_END),

@@ -53,13 +53,24 @@ five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on
 The plot doc/model_envelope.png shows both waveforms of the tt run (`make model-parameters` makes it,
 with the parameter include that the logic bench uses, model/isotol_parameters.svh).
 
+In overload the model is rougher. A one-off run of the same two transients at tt with the record's
+-20 dBm carrier (3.75 V, parameters of the record run) gave the model's 14 kHz component 0.81 dB under
+the transistors'. Both clip at the same upper limit, and the model's COMP edges fell within 1.5 us of
+the transistors' in all five periods, but between bursts the transistors' VAMP sags further (325 mV
+against 415 mV after five periods). This is not a row.
+
 ## Long record
 
 `make record` runs 10 s of the model at tt with THR = 12 and a fixed seed: envelopes at -20 dBm whose
 every period draws its own frequency, uniform from 5 to 50 kHz, at 50% duty. A wake-up is counted,
-cleared by a 20 us PD pulse, and the record goes on. It takes about eight minutes of one thread (three
-for the block runs, five for Icarus), more than a sign-off bench may take, so it is not part of the
+cleared by a 20 us PD pulse, and the record goes on. It takes about seven minutes of one thread (three
+for the block runs, four for Icarus), more than a sign-off bench may take, so it is not part of the
 sign-off run and the stretch row no_false_wake_record stays on the pending list.
+
+The run of 2026-12-21 (`make record`, parameters from the schematic) drew 195,811 envelope periods,
+the comparator rose 195,812 times, and there was no false wake. Its CPU time was 180 s for the block
+runs and 243 s for Icarus. With the window at about 9 to 21 kHz, about 28% of the periods fall in it,
+so twelve in a row are expected about 0.04 times in such a record.
 
 ## Logic bench
 
