@@ -139,3 +139,12 @@ def test_feedback_voltage_of_a_linear_fall_and_bad_input():
         model_fit.feedback_voltage(-1.0, 0.2, 150e-6)
     with pytest.raises(BenchError):
         model_fit.feedback_voltage(float("nan"), 0.2, 150e-6)
+
+
+@pytest.mark.parametrize("index", [1, 4])
+def test_square_law_worst_error_wherever_it_lies(index):
+    amplitude = 0.41 * 10 ** (np.array([-6, 0, 6, 12, 18, 24]) / 20)
+    current = model_fit.square_law(amplitude, 1.4e-6, 1.2, 1.6)
+    current[index] *= 10 ** (2 / 20)  # one point 2 dB high
+    *_, worst = model_fit.fit_square_law(amplitude, current)
+    assert 0.8 < worst < 2.0
