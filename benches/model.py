@@ -11,7 +11,7 @@ import model_fit
 import noise
 import rf_level
 import trim
-from ngspice import BenchError, bench, run, waves
+from ngspice import BenchError, bench, run, values, waves
 
 PATTERN_HZ = chain.PATTERN_HZ
 PATTERN_START = macro.RELEASE + chain.PATTERN_DELAY
@@ -27,6 +27,8 @@ LOAD_PINS = ("ib_dls", "ib_dll")
 FEEDBACK_STEP = 0.2  # V at VAMP, the size of a -40 dBm burst
 FEEDBACK_WINDOW = (100e-6, 135e-6)  # the moderate step's fall is read here, once the detector has settled
 PARAMETERS = "isotol_parameters.svh"
+SILENT_LENGTH = 1.0  # s
+SILENT_STEP = 1e-6  # s, as in the long record
 # The default charge tolerance stops the bias at PD's release at fast_hot ("timestep too small").
 RELEASE_OPTIONS = ".option chgtol=1e-16"
 
@@ -325,6 +327,16 @@ def model_envelope(setting, amplitude):
     return waves(setting.folder / f"{name}.txt")
 
 
+def record(setting, name, amplitude, length, threshold, code, step):
+    """A model record of random envelopes (isotol_record_tb); returns its printed figures."""
+    defines = [f"AMPLITUDE={amplitude:.9g}", f"LENGTH={length:g}", f"THRESHOLD={threshold}", f"CODE={code}",
+               f"STEP={step:g}", f"SEED={setting.seed}"]
+    found = values(icarus(setting, name, "isotol_record_tb", "model/isotol_record_tb.sv", setting.folder / PARAMETERS, defines))
+    if found.get("record_s", 0) < length * (1 - 1e-6) or "false_wakes" not in found:
+        raise BenchError(f"{name}: the model stopped before {length:g} s (see {setting.folder / (name + '.log')})")
+    return found
+
+
 def envelope_amplitude(data):
     start = PATTERN_START + (PATTERN_PERIODS - MEASURED_PERIODS) / PATTERN_HZ
     return model_fit.fundamental(data["time"], data["v(vamp)"], PATTERN_HZ, start, MEASURED_PERIODS)
@@ -347,6 +359,11 @@ def main(setting, report=print):
     report(f"model_env_mv = {model * 1e3:.4g}")
     report(f"transistor_env_mv = {transistors * 1e3:.4g}")
     report(f"env_error_db = {model_fit.agreement_db(model, transistors):.4g}")
+
+    # DR2: no comparator edge from the estimated noise in a second of silence, at the lowest threshold
+    silent = record(setting, "silent", 0.0, SILENT_LENGTH, 1, code, SILENT_STEP)
+    report(f"silent_comp_edges = {silent['comp_rises']:.0f}")
+    report(f"silent_wakes = {silent['false_wakes']:.0f}")
     report(f"model_cpu_s = {chain.cpu_seconds() - began:.4g}")
 
 

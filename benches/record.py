@@ -1,6 +1,6 @@
 import chain
 import model
-from ngspice import BenchError, bench, values
+from ngspice import bench
 
 PIN_DBM = -20
 LENGTH = 10.0  # s, the specification's record
@@ -17,12 +17,7 @@ def main(setting, report=print):
     report(f"parameters_cpu_s = {chain.cpu_seconds() - began:.4g}")
 
     started = chain.cpu_seconds()
-    defines = [f"AMPLITUDE={carrier:.9g}", f"LENGTH={LENGTH:g}", f"THRESHOLD={threshold}", f"CODE={code}",
-               f"STEP={STEP:g}", f"SEED={setting.seed}"]
-    output = model.icarus(setting, "record", "isotol_record_tb", "model/isotol_record_tb.sv", setting.folder / model.PARAMETERS, defines)
-    found = values(output)
-    if found.get("record_s", 0) < LENGTH * (1 - 1e-6) or "false_wakes" not in found:
-        raise BenchError(f"record: the model stopped before {LENGTH:g} s (see {setting.folder / 'record.log'})")
+    found = model.record(setting, "record", carrier, LENGTH, threshold, code, STEP)
     report(f"record_cpu_s = {chain.cpu_seconds() - started:.4g}")
     report(f"record_s = {found['record_s']:.6g}")
     report(f"envelope_periods = {found['envelope_periods']:.0f}")

@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module isotol_record_tb #(
-  // set by the record bench; zero is refused
-  parameter real    AMPLITUDE = 0.0,       // V, carrier at RFIN's source
+  // set by the bench; the defaults are refused
+  parameter real    AMPLITUDE = -1.0,      // V, carrier at RFIN's source, zero for silence
   parameter real    LENGTH = 0.0,          // s, record
   parameter integer THRESHOLD = 0,
   parameter integer CODE = -1,             // WTRIM
@@ -71,7 +71,7 @@ module isotol_record_tb #(
   end
 
   initial begin
-    if (AMPLITUDE <= 0.0 || LENGTH <= 0.0 || THRESHOLD < 1 || THRESHOLD > 15 || CODE < 0 || CODE > 31 || STEP <= 0.0)
+    if (AMPLITUDE < 0.0 || LENGTH <= 0.0 || THRESHOLD < 1 || THRESHOLD > 15 || CODE < 0 || CODE > 31 || STEP <= 0.0)
       $fatal(1, "isotol_record_tb: a parameter is not set");
     #(LENGTH * SECOND);
     if ((^{WAKE, chain.SETTLE, chain.DLY_RST}) === 1'bx) $display("ERROR: unknown logic output at the end");

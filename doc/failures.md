@@ -141,7 +141,7 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on transistors it hardly moves: the feedback element across Cf is a leakage that saturates once VAMP
   is more than a few tens of mV above INN. The model now has that element, its pull
   (V_F/tau)(1 - exp(-w/V_F)), with V_F from the fall of a moderate step in a block run (32 mV at tt).
-  The error fell to 0.31 dB.
+  The error fell to 0.37 dB at tt.
 - **The feedback element's fall read negative at slow_cold.** The moderate step was read from 20 us
   after it, while the cold detector was still settling, so VAMP still rose there. The fall is now read
   from 40 to 75 us after the step (V_F 29 mV at slow_cold).

@@ -38,8 +38,8 @@ five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| env_error_db (row model_agreement, <= 1.5 at tt) | 0.37 | 0.04 | 0.12 |
-| model, transistors (mV) | 140.6, 134.8 | 145.8, 145.1 | 117.7, 116.0 |
+| env_error_db (row model_agreement, <= 1.5 at tt) | 0.37 | 0.14 | 0.12 |
+| model, transistors (mV) | 140.6, 134.8 | 145.8, 143.4 | 117.7, 116.0 |
 | amp_gain_db (row model_amp_gain, 12.5 to 15.5) | 14.10 | 13.98 | 14.23 |
 | detector poles (kHz) | 57.1, 610 | 35.3, 383 | 117, 939 |
 | load at rest (kOhm) | 158.8 | 237.6 | 96.3 |
@@ -48,7 +48,8 @@ five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on
 | hysteresis (mV), reference tau (us) | 21.8, 210 | 18.8, 312 | 24.4, 126 |
 | delays at code 0 (us), trim code | 24.0 and 68.8, 11 | 36.8 and 105.2, 2 | 14.3 and 41.0, 28 |
 | noise, detector at VDET and amplifier at VAMP (uV rms) | 202, 228 | 174, 208 | 218, 255 |
-| CPU time of the bench (s) | 249 | about 275 | 248 |
+| comparator edges in 1 s of silence (row model_silent_comp, 0) | 0 | 0 | 0 |
+| CPU time of the bench (s) | 234 | 271 | 277 |
 
 The plot doc/model_envelope.png shows both waveforms of the tt run (`make model-parameters` makes it,
 with the parameter include that the logic bench uses, model/isotol_parameters.svh).
@@ -58,6 +59,9 @@ In overload the model is rougher. A one-off run of the same two transients at tt
 the transistors'. Both clip at the same upper limit, and the model's COMP edges fell within 1.5 us of
 the transistors' in all five periods, but between bursts the transistors' VAMP sags further (325 mV
 against 415 mV after five periods). This is not a row.
+
+The bench then runs one second of the model in silence with its noise on and the threshold at 1, and
+counts the comparator's edges (design review DR2, row model_silent_comp).
 
 ## Long record
 
