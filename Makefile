@@ -39,7 +39,7 @@ signoff: all
 	signoff run signoff/isotol.toml
 
 # MODEL
-# The 10 s model record of random envelopes takes about 7 minutes of one thread, over the 5 that a
+# The 10 s model record of random envelopes takes 7 to 9 minutes of one thread, over the 5 that a
 # sign-off bench may take, so it runs here and its result is kept in the README.
 record: all
 	signoff sim model/record.toml record --corner tt --at thr=12

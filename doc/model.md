@@ -67,13 +67,13 @@ counts the comparator's edges (design review DR2, row model_silent_comp).
 
 `make record` runs 10 s of the model at tt with THR = 12 and a fixed seed: envelopes at -20 dBm whose
 every period draws its own frequency, uniform from 5 to 50 kHz, at 50% duty. A wake-up is counted,
-cleared by a 20 us PD pulse, and the record goes on. It takes about seven minutes of one thread (three
-for the block runs, four for Icarus), more than a sign-off bench may take, so it is not part of the
-sign-off run and the stretch row no_false_wake_record stays on the pending list.
+cleared by a 20 us PD pulse, and the record goes on. It takes seven to nine minutes of one thread
+(three to four for the block runs, four to five for Icarus), more than a sign-off bench may take, so
+it is not part of the sign-off run and the stretch row no_false_wake_record stays on the pending list.
 
 The run of 2026-12-21 (`make record`, parameters from the schematic) drew 195,811 envelope periods,
 the comparator rose 195,812 times, and there was no false wake. Its CPU time was 180 s for the block
-runs and 243 s for Icarus. With the window at about 9 to 21 kHz, about 28% of the periods fall in it,
+runs and 243 s for Icarus; a second run gave the same counts in 217 s and 292 s. With the window at about 9 to 21 kHz, about 28% of the periods fall in it,
 so twelve in a row are expected about 0.04 times in such a record.
 
 ## Logic bench
