@@ -64,12 +64,22 @@ record: all
 # The logic bench runs the model with the parameters of a tt model-bench run, kept in model/
 # with the plot of that run's envelope.
 MODEL_RUN := build/signoff/isotol.sim.model/spec/model/tt
-model-parameters: all
+model-parameters: all $(PYTHON)
 	signoff sim signoff/isotol.toml model --corner tt
 	cp $(MODEL_RUN)/isotol_parameters.svh model/isotol_parameters.svh
-	python3 model/plot_envelope.py $(MODEL_RUN) doc/model_envelope.png
+	$(PYTHON) model/plot_envelope.py $(MODEL_RUN) doc/model_envelope.png
+
+# PYTHON PACKAGES
+# pytest and matplotlib go into a virtual environment of the project's own; the benches need only
+# numpy, which it shares with the machine's python3.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+$(PYTHON): requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # TESTS
-test: all
-	python3 -m pytest -q tests
+test: all $(PYTHON)
+	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic-test
