@@ -83,3 +83,37 @@ $(PYTHON): requirements.txt
 test: all $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic-test
+
+# DATASHEET
+# The curves and the characteristics table of doc/datasheet.md from a named run (RUN, the sign-off
+# run by default) and the datasheet's own sweeps, which RUN's figures override where both have one.
+# The sweeps take about 65 thread-minutes (8 a wake level, 4.5 a window corner, 2 a listening
+# point): make -j 2 datasheet-runs.
+RUN ?= build/signoff/isotol
+RUN_NAME ?= sign-off run
+SWEEP_NAME ?= datasheet sweep
+SWEEPS := wake window listen listen-supply listen-temperature
+SWEEP_RUNS := $(SWEEPS:%=build/signoff/datasheet-%)
+.PHONY: datasheet datasheet-runs $(SWEEPS:%=datasheet-%)
+
+datasheet: $(PYTHON)
+	$(PYTHON) doc/plots.py "$(RUN_NAME)=$(RUN)" $(SWEEP_RUNS:%=--also "$(SWEEP_NAME)=%")
+
+datasheet-runs: $(SWEEPS:%=datasheet-%)
+
+datasheet-wake: all
+	signoff sim signoff/isotol.toml wake --corner tt --at pin_dbm=-40,-44,-46,-48,-50 --at thr=3 -j 1 \
+	  --out build/signoff/datasheet-wake
+
+datasheet-window: all
+	signoff sim signoff/isotol.toml window --corner tt,slow_cold,fast_hot -j 1 --out build/signoff/datasheet-window
+
+datasheet-listen: all
+	signoff sim doc/datasheet.toml listen_core --corner tt -j 1 --out build/signoff/datasheet-listen
+
+datasheet-listen-supply: all
+	signoff sim doc/datasheet.toml listen_core --corner tt --at vdd=1.08,1.32 -j 1 --out build/signoff/datasheet-listen-supply
+
+datasheet-listen-temperature: all
+	signoff sim doc/datasheet.toml listen_core --corner tt --at temp=-20,85 -j 1 \
+	  --out build/signoff/datasheet-listen-temperature

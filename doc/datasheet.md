@@ -1,0 +1,238 @@
+# Isotol: 5.8 GHz wake-up receiver macro
+
+Isotol is an always-on wake-up receiver for the on-board unit of an electronic toll collection
+terminal, on IHP SG13G2 (sg13_lv devices, rhigh, cap_cmim). It listens for the 14 kHz on-off-keyed
+wake-up pattern on a 5.8 GHz carrier and raises WAKE after THR consecutive envelope periods whose
+length falls inside a window around 14 kHz. Envelopes from phones and WLAN fall outside the window
+and do not wake the host. The macro runs from one 1.08-1.32 V supply between -20 and 85 C, takes a
+256 kHz clock from the host, and draws about 8 uA while listening.
+
+A subthreshold square-law detector and a matched replica turn the carrier into a differential
+envelope, so supply and temperature cancel between them. A capacitive-feedback amplifier (gain 5)
+and a comparator with hysteresis against its own low-passed input make the envelope a logic signal
+(COMP). The window is made by two delay cells whose ramps on cap_cmim end at a threshold set by the
+reference current through a matched rhigh, so each window edge is a fixed multiple of R*C and does
+not depend on mobility or supply. A production trim through the TRIM pin removes the process spread
+of R*C once. The logic times each envelope period against the two delays and counts consecutive
+periods that end between them.
+
+## Block diagram
+
+```
+              board                  analog core                                 logic (CLK)
+ 50 ohm -- L-match --RFIN--> envdet --VDET/VREP--> bbamp --VAMP--> comp --COMP--> edge capture,
+          (Q = 10)           detector + replica    x5, AC          hysteresis     period check,
+                                                                                   counter >= THR --> WAKE
+ bias --IB--> every block                          delay_s --FIRE_S--> 
+      --BIAS_OK--> reset, SETTLE                   delay_l --FIRE_L-->  SETTLE, DLY_RST
+                                                      ^--- DLY_RST, WTRIM[4:0] ---+
+ PD --> every block and the logic (asynchronous)           TRIM: FIRE_L on WAKE
+```
+
+| block | function |
+|---|---|
+| bias | weak-inversion beta multiplier with rhigh, 100 nA at tt, continuous start-up; BIAS_OK falls in a brown-out |
+| envdet | common-source NMOS detector in subthreshold with a matched replica, two poles, a limiter |
+| bbamp | two-stage Miller amplifier with capacitive feedback (Cin/Cf = 5), band about 1 kHz to 150 kHz at tt |
+| comp | continuous-time comparator, about 20 mV of hysteresis, reference is VAMP low-passed (about 200 us) |
+| delay_s, delay_l | ramp on cap_cmim from IREF/10 against IREF through rhigh; 5-bit trim of the threshold resistor |
+| logic | synchronisers, polarity latch, window decision, consecutive-period counter, SETTLE, trim mode; 22 flip-flops of sg13g2_stdcell |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.08-1.32 V, analog core and logic |
+| VSS | supply | ground |
+| RFIN | input | RF from the board's L-match (series 14 nH with Q = 10, 33 fF shunt at RFIN); AC-coupled on chip |
+| CLK | input | 256 kHz from the host, edges at most 50 ns; needed to settle and to count |
+| PD | input | high: power-down, every current off, logic reset, WAKE low (asynchronous) |
+| THR0-THR3 | input | consecutive in-window periods that raise WAKE, 1 to 15; 0 disables WAKE |
+| TRIM | input | high: trim mode, WAKE shows the long delay cell's output FIRE_L |
+| WTRIM0-WTRIM4 | input | window trim code, 0 to 31, static; found once in production |
+| WAKE | output | high from the THR-th consecutive in-window period until PD rises; 2 pF load in the benches |
+
+THR, TRIM and WTRIM are static. The benches strap them to a rail, and PD and CLK are driven through
+1 kOhm with their levels 10 mV inside the rails.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| clock frequency | | 256 | | kHz |
+| clock edge (10-90%) | | | 50 | ns |
+| carrier frequency | | 5.8 | | GHz |
+| wake-up pattern: on-off keying, 50% duty | 13 | 14 | 15 | kHz |
+| input power at the 50 ohm source, THR = 3 | -40 | | | dBm |
+
+The simulated corners are tt (1.2 V, 27 C, typical devices and passives), slow_cold (ss, 1.08 V,
+-20 C, slow rhigh and cap_cmim) and fast_hot (ff, 1.32 V, 85 C, fast rhigh and cap_cmim).
+
+## Electrical characteristics
+
+Min and max are taken over the three corners (and over the mismatch samples where a bench has them),
+typ is the tt figure. Two figures for one corner (the window edges) are the band of the clock's
+sampling: a period's two ends are each seen up to one clock late. Every figure comes from the
+schematics unless its source names an extracted layout. The chain benches (settle, wake, window)
+run the analog blocks on transistors and the logic as its synthesised gate netlist co-simulated in
+Icarus, with kit cells on transistors at its boundary; the listening-current (iq) and power-down
+(pd) benches run the logic on transistors. The RF level at 5.8 GHz is reached in each chain run by a
+2 MHz carrier that gives the same rectified detector current as a 5.8 GHz run of the match and the
+detector (non-quasi-static device model) at the same corner. Noise is an estimate from .noise,
+injected as a seeded source, because ngspice's devices are silent in a transient.
+
+<!-- BEGIN CHARACTERISTICS: generated by doc/plots.py, do not edit -->
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| Listening current, logic included | 1.2 V, 27 C, no RF, clock running | | not in these runs | | uA | |
+| Listening current, analog core | corner supply and temperature | 7.99 | 7.99 | 7.99 | uA | schematic, logic co-simulated, its current excluded; tt only; run A |
+| Power-down current | PD high, clock running, stopped high or low | | not in these runs | | nA | |
+| Reference current | after a supply ramp | | not in these runs | | nA | |
+| BIAS_OK delay | from PD release | | not in these runs | | us | |
+| Settle time | from PD release, no RF | | not in these runs | | us | |
+| End of SETTLE | from PD release | | not in these runs | | us | |
+| Wake time | -40 dBm, 14 kHz, THR = 3 | 3.19 | 3.19 | 3.19 | periods | schematic, logic co-simulated; tt only; run B |
+| Wake time | -46 dBm, 14 kHz, THR = 3 | 3.25 | 3.25 | 3.25 | periods | schematic, logic co-simulated; tt only; run B |
+| Rectified detector current | -40 dBm at 5.8 GHz | 223 | 223 | 223 | nA | schematic, logic co-simulated; tt only; run B |
+| Window low edge | sampling band of the clock | 7.7 | 8.58-9.19 | 10.2 | kHz | schematic, logic co-simulated; run C |
+| Window high edge | sampling band of the clock | 18 | 19.8-23.4 | 25.7 | kHz | schematic, logic co-simulated; run C |
+| Short ramp | at the trim code | 31 | 35 | 39.8 | us | schematic, logic co-simulated; run C |
+| Long ramp | at the trim code | 89.95 | 101 | 114.2 | us | schematic, logic co-simulated; run C |
+| Trim code (WTRIM) | trimmed at 1.2 V, 27 C | 2 | 11 | 28 |  | schematic, logic co-simulated; run C |
+| Amplifier gain | 14 kHz, in circuit | | not in these runs | | dB | |
+| Amplifier high-pass corner | biased from the reference | | not in these runs | | kHz | |
+| Amplifier phase margin | listening and SETTLE, the smaller | | not in these runs | | deg | |
+| Comparator hysteresis | nominal devices | | not in these runs | | mV | |
+| Comparator offset sigma over hysteresis | 30 mismatch samples, no trim | | not in these runs | |  | |
+| Noise at VAMP over hysteresis | 0.5-60 kHz, from .noise (estimate) | | not in these runs | |  | |
+| COMP edge into the logic | 10-90% | | not in these runs | | ns | |
+
+Run A: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen, files of 2026-12-21.
+Run B: datasheet sweep of commit 9462fbd, build/signoff/datasheet-wake, files of 2026-12-21.
+Run C: datasheet sweep of commit 9462fbd, build/signoff/datasheet-window, files of 2026-12-21.
+Run D: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen-supply, files of 2026-12-21.
+Run E: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen-temperature, files of 2026-12-21.
+
+Wake time against input power: run B (tt pin_dbm=-50, tt pin_dbm=-46, tt pin_dbm=-40).
+Window: run C (tt, slow_cold, fast_hot).
+Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=-20, tt temp=85).
+13 rows have no figure in these runs; a sign-off run has them.
+<!-- END CHARACTERISTICS -->
+
+## Typical curves
+
+![Wake time against input power](sensitivity.png)
+
+**Wake time against input power** at tt, THR = 3, from the pattern's start to WAKE in pattern
+periods. Each point is one chain run on transistors (schematic, logic co-simulated) with the
+detector's estimated noise injected from a fixed seed, so a point is one draw and not an average. A
+triangle marks a run in which WAKE had not risen when the record ended, 4.25 periods after the
+pattern's start: the true wake time is longer, or there is none. The wake time moves in steps of
+the clock and of the COMP edges, so it stays flat down to the level at which the third period is
+missed. No point comes from the model.
+
+![Accepted band of envelope frequencies at each corner](window.png)
+
+**Window.** Each bar is the band of envelope frequencies that the filter accepts at a corner, after
+the trim at 1.2 V and 27 C; the lighter ends are the clock's sampling band, inside which a period is
+accepted or not depending on the clock phase. The shading shows the specification: accept 13-15 kHz,
+reject at or below 6 kHz and at or above 32 kHz. The markers are one probe period each at 6, 13, 15 and
+32 kHz in the same run (delay cells and reference on transistors, the logic co-simulated, COMP driven
+by the bench). In the runs named below, both edges lie inside their limits at every corner. The window is not centred
+on 14 kHz by design: the long edge is trimmed to the geometric middle of its limits (113 us,
+8.85 kHz), and the short edge follows at the fixed ratio of the two capacitors.
+
+![Listening current against supply and temperature](listen_current.png)
+
+**Listening current** at tt with no RF and the clock running, 150-220 us after PD's release.
+The curves are the analog core's current with the logic co-simulated: they contain every analog
+block and the kit cells at the logic's boundary, but not the logic's own gates, whose current no
+supply sees in co-simulation. They are measurements of the core, not of the macro. The square is the
+whole macro with the logic on transistors (iq bench), which costs about 37 CPU-minutes a point and
+is measured at 1.2 V and 27 C only; where it is missing, the run named below did not include it. The
+specification's 12 uA holds at 1.2 V, 27 C and tt; the current follows the reference, which rises
+with temperature.
+
+## Power-down and wake timing
+
+PD high stops every current of the analog core, resets the logic and holds WAKE low, at once and
+without the clock. The clock enters the logic through a NOR gate with PD, so a running clock moves no
+gate inside in power-down. After PD falls, the reference starts and BIAS_OK rises. The reset is
+released on the second clock after that, and the logic then holds SETTLE for 32 clocks (125 us):
+the amplifier's feedback capacitors are reset to VREF, the comparator's reference is precharged, COMP
+is parked low and the ramps are held. The chain is settled and quiet when SETTLE ends. A fall of
+BIAS_OK in a supply dip resets the logic in the same way and reruns SETTLE.
+
+| event | time | set by |
+|---|---|---|
+| PD high to every current off, WAKE low | immediate | asynchronous reset |
+| PD low to BIAS_OK high | a few us | the reference's start-up (table: BIAS_OK delay) |
+| BIAS_OK high to reset release | 2 clocks (7.8 us) | reset synchroniser |
+| reset release to the end of SETTLE | 32 clocks (125 us) | logic |
+| PD low to a settled, quiet chain | at most 300 us (specification) | table: settle time |
+| pattern start to WAKE high, THR = 3 | 3 to 3.5 periods and about 3 clocks | table: wake time |
+| WAKE high to WAKE low | until PD rises | logic |
+
+The first COMP edge after silence latches the envelope's polarity and restarts both ramps. Each
+later edge of that polarity ends a period. The period counts when the short ramp has fired and the
+long one has not; any other period clears the count, and a silence longer than the long ramp
+returns the logic to wait for a first edge. WAKE therefore rises THR to THR + 0.5 periods after the
+pattern starts, plus about three clocks of synchronisation. A pattern that starts before SETTLE ends
+loses its first edges and wakes correspondingly later. WAKE stays high until PD rises, and a new
+wake-up needs a PD pulse and the settle time.
+
+## Window trim through the TRIM pin
+
+The window's long edge is trimmed once, in production, at 1.2 V and 27 C. Both delay cells share
+the code, so the short edge follows at the fixed ratio of their capacitors.
+
+1. Release PD with TRIM high. In trim mode the ramps free-run: each synchronised FIRE_L restarts
+   both for one clock, and WAKE shows FIRE_L directly (a kit multiplexer, not a clocked path).
+2. With WTRIM = 0, measure WAKE's low time over several pulses. It is the long ramp plus one clock
+   (3.91 us). Repeat with WTRIM = 31.
+3. The long ramp grows linearly with the code. Take the code whose long ramp is 101.3 us, the
+   113 us target of the long edge (the geometric middle of 1/13 kHz and 1/6 kHz) less three clocks
+   of latency: code = round(31 (101.3 us - t0) / (t31 - t0)), held to 0-31.
+4. Write the code to WTRIM0-WTRIM4 and take TRIM low.
+
+The trim range is x0.68 to x1.55 of the nominal threshold resistor in steps of at most 4.5%. The
+benches find the code the same way on the reference and delay cells alone, restarting the ramps
+themselves, and the table gives the codes found at the three corners. A code at either end is flagged, because the delay may then lie outside
+the trim range.
+
+## Layout
+
+![envdet layout](envdet_layout.png)
+
+![bbamp layout](bbamp_layout.png)
+
+The detector with its replica (common-centroid, with dummies) and the amplifier (interdigitated
+input pair, unit capacitors in a common-centroid array) are drawn by a KLayout script. The other
+blocks and the logic's placement are not drawn yet.
+
+## Not yet measured or not met
+
+- The runs named with the table are on the schematics of commit 9462fbd, made before the drawn
+  envdet and bbamp, envdet's power-down switch and clamp amplifier, and the board match retuned to
+  33 fF were merged. Regenerated from a sign-off run, the table and curves take every figure that
+  run has; the sweeps (wake time at levels other than -40 and -46 dBm, the listening current away
+  from 1.2 V and 27 C) are rerun on the same commit by `make -j 2 datasheet-runs`.
+- The listening current with the logic on transistors is measured at 1.2 V, 27 C and tt only. Away
+  from that point the curves give the analog core alone.
+- Wake time against input power is simulated at tt only, at -40, -46 and -50 dBm in these runs;
+  -44 and -48 dBm were left out to keep the sweep within its simulation budget.
+- The quiet rows (no wake for 6 and 32 kHz envelopes at -40 and -20 dBm, and for 242 and 270 kHz
+  aliases) are judged by the reject bench of the sign-off run and are not in these runs. The logic's
+  own testbench rejects 6, 25, 32, 242 and 270 kHz, and the 10 s model record of random envelopes
+  at -20 dBm (`make record`, 2026-12-21, model with parameters from the schematic) had no false wake.
+- The listening benches drive CLK with 2 ns edges. Slower edges, up to the 50 ns of the power-down
+  bench, are not simulated with the logic running.
+- Absolute maximum ratings and ESD are not characterised.
+
+## Regenerating the curves and the table
+
+`make datasheet RUN=FOLDER` redraws the three curves and rewrites the characteristics table from the
+run in FOLDER (a signoff output folder, or its spec/values.csv), with the datasheet's own sweeps
+filling what that run lacks. `make -j 2 datasheet-runs` makes the sweeps (about 65 thread-minutes).
