@@ -7,9 +7,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain test signoff clean check-tools
 
-all: netlists logic
+all: netlists logic layout
 
 include rtl/logic.mk
+include layout/layout.mk
 
 check-tools:
 	@for tool in xschem ngspice yosys signoff; do \

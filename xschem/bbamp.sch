@@ -150,14 +150,6 @@ C {lab_pin.sym} 3365 410 0 1 {name=l84 lab=VREP}
 C {sg13g2_pr/cap_cmim.sym} 3685 380 0 0 {name=C13 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3685 350 0 1 {name=l85 lab=INP}
 C {lab_pin.sym} 3685 410 0 1 {name=l86 lab=VREF}
-C {sg13g2_pr/cap_cpara.sym} 4005 380 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4005 350 0 1 {name=l87 lab=INN}
-C {lab_pin.sym} 4005 410 0 1 {name=l88 lab=VSS}
-T {wire} 3965 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4325 380 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4325 350 0 1 {name=l89 lab=INP}
-C {lab_pin.sym} 4325 410 0 1 {name=l90 lab=VSS}
-T {wire} 4285 430 0 0 0.2 0.2 {}
 T {DC FEEDBACK} 0 560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M11 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l91 lab=INN}
@@ -280,15 +272,3 @@ C {lab_pin.sym} 3142 1160 0 0 {name=l168 lab=PD}
 C {lab_pin.sym} 3182 1190 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 3182 1160 0 1 {name=l170 lab=VSS}
 T {parks VAMP low} 3122 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3482 1160 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3482 1130 0 1 {name=l171 lab=VAMP}
-C {lab_pin.sym} 3482 1190 0 1 {name=l172 lab=VSS}
-T {wire to comp} 3442 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3802 1160 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3802 1130 0 1 {name=l173 lab=O1}
-C {lab_pin.sym} 3802 1190 0 1 {name=l174 lab=VSS}
-T {wire} 3762 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4122 1160 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4122 1130 0 1 {name=l175 lab=VREF}
-C {lab_pin.sym} 4122 1190 0 1 {name=l176 lab=VSS}
-T {wire} 4082 1210 0 0 0.2 0.2 {}

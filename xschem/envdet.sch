@@ -48,18 +48,18 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l22 lab=VSS}
 T {replica of Mdet, no RF} -40 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 260 200 0 0 {name=RL w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 170 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 260 170 0 0 {name=l23 lab=VDDS}
 C {lab_pin.sym} 260 230 0 0 {name=l24 lab=D}
 T {200 kOhm load: 0.4 V drop, PTAT with IREF} 220 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 520 200 0 0 {name=RLr w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 170 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 520 170 0 0 {name=l25 lab=VDDS}
 C {lab_pin.sym} 520 230 0 0 {name=l26 lab=DR}
 T {replica load} 480 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CD w=80u l=80u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=CD w=20u l=20u model=cap_cmim spiceprefix=X m=16}
 C {lab_pin.sym} 780 170 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 780 230 0 0 {name=l28 lab=VDD}
-T {10 pF to VDD: first pole 80 kHz} 740 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CDr w=80u l=80u model=cap_cmim spiceprefix=X m=1}
+T {16 units, 10 pF to VDD: first pole 80 kHz} 740 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CDr w=20u l=20u model=cap_cmim spiceprefix=X m=16}
 C {lab_pin.sym} 1040 170 0 0 {name=l29 lab=DR}
 C {lab_pin.sym} 1040 230 0 0 {name=l30 lab=VDD}
 T {replica pole} 1000 245 0 0 0.15 0.15 {}
@@ -71,41 +71,62 @@ C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R2r w=0.5e-6 l=136e-6 model=rhigh body=V
 C {lab_pin.sym} 0 370 0 0 {name=l33 lab=DR}
 C {lab_pin.sym} 0 430 0 0 {name=l34 lab=VREP}
 T {replica second pole} -40 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV w=20u l=20u model=cap_cmim spiceprefix=X m=2}
 C {lab_pin.sym} 260 370 0 0 {name=l35 lab=VDET}
 C {lab_pin.sym} 260 430 0 0 {name=l36 lab=VDD}
-T {1 pF, the amplifier input adds about 4 pF} 220 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CVr w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+T {two units of the pole array, 1.2 pF; the amplifier input adds about 2 pF} 220 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CVr w=20u l=20u model=cap_cmim spiceprefix=X m=2}
 C {lab_pin.sym} 520 370 0 0 {name=l37 lab=VREP}
 C {lab_pin.sym} 520 430 0 0 {name=l38 lab=VDD}
 T {replica} 480 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=Mcl w=20u l=0.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 760 400 0 0 {name=l40 lab=DR}
+C {lab_pin.sym} 800 370 0 1 {name=l39 lab=VDDS}
+C {lab_pin.sym} 760 400 0 0 {name=l40 lab=CLAMP}
 C {lab_pin.sym} 800 430 0 1 {name=l41 lab=D}
 C {lab_pin.sym} 800 400 0 1 {name=l42 lab=VSS}
-T {limiter: off at rest, conducts when D falls 0.2 V below DR} 740 445 0 0 0.15 0.15 {}
+T {limiter follower, driven by the clamp amplifier} 740 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=Mclr w=20u l=0.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=DR}
+C {lab_pin.sym} 1060 370 0 1 {name=l43 lab=VDDS}
+C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1060 430 0 1 {name=l45 lab=DR}
 C {lab_pin.sym} 1060 400 0 1 {name=l46 lab=VSS}
-T {limiter dummy, always off} 1000 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=Cw1 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=l47 lab=GD}
-C {lab_pin.sym} 1300 430 0 0 {name=l48 lab=VSS}
-T {wire} 1260 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=Cw2 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l49 lab=VDET}
-C {lab_pin.sym} 0 630 0 0 {name=l50 lab=VSS}
-T {wire to the amplifier} -40 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 600 0 0 {name=Cw3 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=l51 lab=VREP}
-C {lab_pin.sym} 260 630 0 0 {name=l52 lab=VSS}
-T {wire to the amplifier} 220 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=Cw4 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l53 lab=IB}
-C {lab_pin.sym} 520 630 0 0 {name=l54 lab=VSS}
-T {wire} 480 645 0 0 0.15 0.15 {}
+T {limiter dummy: same junction on DR, gate off} 1000 445 0 0 0.15 0.15 {}
 T {PSEUDO-DIFFERENTIAL ENVELOPE DETECTOR} -800 -700 0 0 0.3 0.3 {}
 T {VDET - VREP carries only the rectified envelope} -800 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=Msw w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 760 600 0 0 {name=l56 lab=PD}
+C {lab_pin.sym} 800 630 0 1 {name=l57 lab=VDDS}
+C {lab_pin.sym} 800 600 0 1 {name=l58 lab=VDD}
+T {load switch, opened by PD; both sides share its drop} 740 645 0 0 0.15 0.15 {}
+T {CLAMP AMPLIFIER: pulls CLAMP up once D is about 3 nUT below DR} 0 720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mct w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l59 lab=CS}
+C {lab_pin.sym} -20 800 0 0 {name=l60 lab=IB}
+C {lab_pin.sym} 20 830 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l62 lab=VSS}
+T {tail, a copy of the bias diode} -40 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=Mca w=10u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 1 {name=l63 lab=CLAMP}
+C {lab_pin.sym} 240 800 0 0 {name=l64 lab=D}
+C {lab_pin.sym} 280 830 0 1 {name=l65 lab=CS}
+C {lab_pin.sym} 280 800 0 1 {name=l66 lab=VSS}
+T {20 units: trip at ln(20) nUT} 220 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mcb w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 1 {name=l67 lab=CM}
+C {lab_pin.sym} 500 800 0 0 {name=l68 lab=DR}
+C {lab_pin.sym} 540 830 0 1 {name=l69 lab=CS}
+C {lab_pin.sym} 540 800 0 1 {name=l70 lab=VSS}
+T {one unit} 480 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 800 0 0 {name=Mcm w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l71 lab=VDDS}
+C {lab_pin.sym} 760 800 0 0 {name=l72 lab=CM}
+C {lab_pin.sym} 800 830 0 1 {name=l73 lab=CM}
+C {lab_pin.sym} 800 800 0 1 {name=l74 lab=VDD}
+T {mirror diode} 740 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=Mco w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l75 lab=VDDS}
+C {lab_pin.sym} 1020 800 0 0 {name=l76 lab=CM}
+C {lab_pin.sym} 1060 830 0 1 {name=l77 lab=CLAMP}
+C {lab_pin.sym} 1060 800 0 1 {name=l78 lab=VDD}
+T {pull-up, 1:1} 1000 845 0 0 0.15 0.15 {}
