@@ -1,17 +1,12 @@
 Isotol baseband amplifier alone: gain from the detector outputs to VAMP at the pattern frequency
-.param vdd=1.2
-.include ../build/xschem/bias.spice
 .include ../build/xschem/bbamp.spice
 
 * SUPPLY AND BIAS
+* run by benches/block.py, which sets ib to the bias cell's reference current at the corner
 VDD vdd 0 {vdd}
 VPD pd 0 0
 VSET settle 0 0
-xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias
-xload_det ib_det ib_det 0 0 sg13_lv_nmos w=1u l=2u
-xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=2u
-xload_dls ib_dls ib_dls 0 0 sg13_lv_nmos w=1u l=2u
-xload_dll ib_dll ib_dll 0 0 sg13_lv_nmos w=1u l=2u
+IIB vdd ib_amp {ib}
 
 * DETECTOR OUTPUTS
 * 200 kOhm of rhigh and 1 pF on each side, 0.4 V below VDD; the envelope is a current out of VDET

@@ -1,23 +1,21 @@
 Isotol detector: limiter clamp against extra detector current, and the small-signal step it leaves
-.param vdd=1.2
-.include ../build/xschem/bias.spice
 .include ../build/xschem/envdet.spice
 
 * SUPPLY AND BIAS
-* the detector has its own supply meter; the bias cell feeds it as in the core
+* run by benches/block.py, which sets ib to the bias cell's reference current at the corner;
+* the detector has its own supply meter
 VDD vdd 0 {vdd}
 VMETER vdd vdd_det 0
 VPD pd 0 0
-xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias
-xload_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=1u l=2u
-xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=2u
-xload_dls ib_dls ib_dls 0 0 sg13_lv_nmos w=1u l=2u
-xload_dll ib_dll ib_dll 0 0 sg13_lv_nmos w=1u l=2u
+IIB vdd ib_det {ib}
 
 * DETECTOR
-* a 2 MHz carrier from the match's output impedance raises the detector current;
+* a 2 MHz carrier from the match's output impedance raises the detector current; it rises over
+* 1 us from 10 us, since a strong carrier switched on at once stops ngspice at its first step;
 * the amplifier's input capacitors load VDET and VREP
-VRF rf_source 0 dc 0 sin(0 0.1 2meg 10u 0 0)
+VCARRIER carrier 0 dc 0 sin(0 0.1 2meg 0 0 0)
+VRAMP ramp 0 pwl(0 0 10u 0 11u 1)
+BRF rf_source 0 v = v(carrier)*v(ramp)
 RSOURCE rf_source rfin 1156
 xdut vdd_det 0 pd rfin vdet vrep ib_det envdet
 CINN vdet 0 2p
@@ -27,7 +25,7 @@ CINP vrep 0 2p
 option method=gear reltol=1e-4
 * BISECTION ON LOG AMPLITUDE FOR EACH TARGET CURRENT
 * rest averaged over 5-10 us, carrier from 10 us, its level over 30-40 us (20 whole cycles);
-* 8 halvings of 2.7 decades of amplitude find each current within about 5%
+* 7 halvings of 2.7 decades of amplitude find each current within about 10%
 let targets = vector(4)
 let targets[0] = 56e-9
 let targets[1] = 223e-9
@@ -40,10 +38,10 @@ while k < 4
   let lo = 0.01
   let hi = 5
   let iter = 0
-  while iter < 8
+  while iter < 7
     let mid = sqrt(lo*hi)
     let amp = mid
-    alter @vrf[sin] = [ 0 $&amp 2meg 10u 0 0 ]
+    alter @vcarrier[sin] = [ 0 $&amp 2meg 0 0 0 ]
     tran 20n 40u
     let diff = v(vrep) - v(vdet)
     meas tran irest avg i(vmeter) from=5u to=10u

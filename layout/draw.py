@@ -350,10 +350,12 @@ def bbamp(d):
     d.exit(229.9, yn + 0.2, "VSS")
     d.exit(283.0, yn + 0.2, "VSS")
 
-    # divider: eight rhigh bars joined in series at their contacts
+    # under M12 and M14: the settle resistor, then the divider, eight rhigh bars in series at their contacts
+    low = yn - 4.0
+    resistor(d, 49.66, 67, 127.0, low, N, ["XN", "VAMP"])                    # R9
     ends = []
     for index in range(8):
-        points, _ = resistor(d, 29, 1, 285.5 + index * 2.6, yn, N, [None, None])
+        points, _ = resistor(d, 29, 1, 176.0 + index * 2.6, low, N, [None, None])
         ends.append(points)
     for left, right in zip(ends, ends[1:]):
         (ax, ay), (bx, by) = left[1], right[0]
@@ -362,9 +364,7 @@ def bbamp(d):
     d.exit(ends[4][1][0] + 1.3, ends[4][1][1] + 0.6, "VREF")
     d.rect("Metal1", ends[4][1][0], ends[4][1][1] - 0.13, ends[4][1][0] + 1.5, ends[4][1][1] + 0.8)
     d.exit(*ends[7][1], "VSS")
-    tap(d, "ptap1", 307.0, yn, N, "VSS")
-    resistor(d, 100, 33, 310.5, yn, N, ["XN", "VAMP"])                        # R9
-    tap(d, "ptap1", 334.5, yn, N, "VSS")
+    tap(d, "ptap1", 200.5, low, N, "VSS")
 
     # CAPACITOR ARRAY: C2-C13 common-centroid in a ring of dummies; both plates of a dummy on VSS
     grid = ["d A B A B", "B a d b A", "A B A B d"]
@@ -389,15 +389,9 @@ def bbamp(d):
             d.rect("Metal4", x - WIRE / 2, ay - 2.0, x + WIRE / 2, top_y + 0.2, net)
             d.exit_down(x, ay - 2.0, net, "Metal4")
 
-    # VREF DECOUPLING C1, MILLER C16
-    for x, (top, bottom) in [(322.0, ("VREF", "VSS")), (352.0, ("O1", "VAMP"))]:
-        mim_unit(d, 25.8, x, ay)
-        right = x + 25.8
-        bottom_tab(d, right + 0.5, ay + 6.0, right + 1.7, bottom)
-        top_tab(d, right, ay + 16.0, right + 2.4, top)
-        for net, tx in [(bottom, right + 1.7), (top, right + 2.4)]:
-            d.rect("Metal4", tx - WIRE / 2, ay - 2.0, tx + WIRE / 2, ay + 16.2 if net == top else ay + 6.2, net)
-            d.exit_down(tx, ay - 2.0, net, "Metal4")
+    # VREF DECOUPLING C1, MILLER C16, over the VDD well; their plates leave between the PMOS row's exits
+    cap_down(d, 4.0, yp + 12.0, 25.8, "VREF", 13.0, "VSS", 21.9)              # C1
+    cap_down(d, 34.0, yp + 12.0, 25.8, "O1", 40.0, "VAMP", 50.0)             # C16
 
     track, span = d.channel(order, 0.0)
     # the ports, and the inner nets that benches probe (inputs of the OTA, its first stage)
@@ -446,7 +440,8 @@ def envdet(d):
 
     # POLE CAPACITORS: 20 um units, bottom plates on VDD; rows of top plates D DR DR D above a row
     # VDET VREP VREP VDET whose plates leave downwards
-    unit, px, py, ax = 20.0, 21.8, 21.8, 22.0
+    unit, px, py, ax = 20.0, 21.8, 21.8, 70.5
+    dr_x = 63.5  # the DR trunk, clear of the clamp amplifier's fingers
     y0 = yp + 3.0
     for c, net in zip(range(2, 6), ["VDET", "VREP", "VREP", "VDET"]):
         cap_down(d, ax + c * px, y0, unit, net, ax + c * px + unit / 2)
@@ -461,19 +456,19 @@ def envdet(d):
         if net == "D":
             side_tab(d, right, y + unit / 2, right + 2.0, net, +1)
         else:
-            side_tab(d, left, y + unit / 2, left - 2.0, net, -1)
+            side_tab(d, left, y + unit / 2, dr_x, net, -1)
     middle = ax + 4 * px - (px - unit) / 2
     d.rect("Metal5", middle - 0.5, y0, middle + 0.5, y0 + 4 * py + unit, "VDD")
     d.rect("Metal5", middle - 0.3, y0 - 0.3, middle + 0.3, y0 - 2.4, "VDD")
     d.exit_down(middle, y0 - 2.2, "VDD", "Metal5")
-    for x, net, rows in [(right + 2.0, "D", [1, 4]), (left - 2.0, "DR", [2, 3])]:
+    for x, net, rows in [(right + 2.0, "D", [1, 4]), (dr_x, "DR", [2, 3])]:
         top = y0 + max(rows) * py + unit / 2
         d.rect("Metal4", x - WIRE / 2, y0 - 2.0, x + WIRE / 2, top + 0.2, net)
         d.exit_down(x, y0 - 2.0, net, "Metal4")
 
-    # gate decoupling and RF coupling
-    cap_down(d, 205.0, y0, 52.0, "IB", 215.0, "VSS", 245.0)                   # Cvg
-    cap_down(d, 264.0, y0, 8.0, "RFIN", 266.0, "GD", 270.5)                  # Cc
+    # gate decoupling over the PMOS corner, RF coupling beside it
+    cap_down(d, 0.0, yp + 8.0, 52.0, "IB", 20.0, "VSS", 40.0)                 # Cvg
+    cap_down(d, 55.0, y0, 8.0, "RFIN", 57.0, "GD", 61.5)                     # Cc
 
     # NMOS ROW: detector and replica, one finger each, A B B A seven times between two dummies a side
     tap(d, "ptap1", 0.5, yn, N, "VSS")

@@ -205,7 +205,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l124 lab=SETTLEB}
 C {lab_pin.sym} 20 930 0 1 {name=l125 lab=XN}
 C {lab_pin.sym} 20 900 0 1 {name=l126 lab=XN}
 T {only PMOS diffusion on INN, well on the far side} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 512 900 0 0 {name=R9 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=33 m=1}
+C {sg13g2_pr/rhigh.sym} 512 900 0 0 {name=R9 w=0.5e-6 l=49.66e-6 model=rhigh body=VSS spiceprefix=X b=67 m=1}
 C {lab_pin.sym} 512 870 0 1 {name=l127 lab=XN}
 C {lab_pin.sym} 512 930 0 1 {name=l128 lab=VAMP}
 T {11M across Cf in SETTLE, 4.5 us; the loop keeps its listening beta} 472 950 0 0 0.2 0.2 {}

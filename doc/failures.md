@@ -128,3 +128,26 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on their own reproduce it: with reltol = 1e-3 the two toggles changed 14 and 17 times on 9 pulses
   each, with reltol = 1e-4 (and with trtol = 1) once a pulse, as they should. The chain, window, listening
   and power-down runs use reltol = 1e-4 with chgtol = 1e-16 C, about twice the steps of the first run.
+
+## Layout (envdet and bbamp)
+
+- **The two-finger M26 was drawn 5.35 um below its row, and LVS found all its terminals open.** The
+  drawing script placed a device by its total width instead of the width of one finger; it uses w/ng.
+- **Drops of the two rows met in the channel** (eight Metal3 conflicts in the first bbamp drawing):
+  the tracks were in no order, so a PMOS drop to a low track crossed an NMOS drop to a high one. The
+  tracks are ordered by the row that uses them, the load mirror and the second stage sit where no
+  deeper PMOS drop comes down, and the script refuses a drawing with two nets' routing closer than
+  the metal spacing.
+- **The well ties of the second M17 column touched the first column's diffusion**: Magic extracted
+  a pnpMPA and DRC reported pSD.e, Act.b and Cnt.b. The columns are 1.3 um further apart.
+- **A jogged source stub missed its strip** (M1.a notches at M9 and M13): the stub's box was drawn
+  from the strip's left edge to the jog. It now spans the strip and the jog.
+- **Resistor bars at 1.3 um pitch** left their SalBlock 0.40 um apart (Sal.b, 0.42 um); 1.4 um.
+- **The cmim PCell insets its TopMetal1 by 0.55 um on 20 um units** (0.04 um on 16.3 um units), so a
+  top-plate tab that began 0.5 um inside the edge made a notch (TM1.b). Tabs begin 2 um inside.
+- **A one-drop track of 0.3 by 0.3 um** broke the Metal2 area rule (M2.d): tracks are at least
+  0.9 um long.
+- **Two VSS drops 0.13 um apart made one Via2 of odd size** (V2.a): the divider moved 2 um.
+- **The schematic's Miller fault no longer changes what the chain simulates** once bbamp is drawn:
+  the benches take the extracted netlist, so tests/faults/miller_cap_on_diode.patch now misconnects
+  C16 in the drawing script.
