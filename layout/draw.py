@@ -426,7 +426,7 @@ def side_tab(d, edge, y, x_to, net, direction):
 # ENVDET
 def envdet(d):
     P, N = -1, +1
-    order = ["VDD", "PD", "CM", "VDDS", "CLAMP", "VDET", "VREP", "D", "DR", "RFIN", "GD", "IB", "CS", "VSS"]
+    order = ["VDD", "PD", "CM", "VDDS", "CLAMP", "VDET", "VREP", "D", "DR", "RFIN", "IB", "CS", "VSS"]
     yp = 2.0
     yn = -(len(order) - 1) * TRACK_PITCH - 2.0
 
@@ -466,43 +466,69 @@ def envdet(d):
         d.rect("Metal4", x - WIRE / 2, y0 - 2.0, x + WIRE / 2, top + 0.2, net)
         d.exit_down(x, y0 - 2.0, net, "Metal4")
 
-    # gate decoupling over the PMOS corner, RF coupling beside it
+    # gate decoupling over the PMOS corner
     cap_down(d, 0.0, yp + 8.0, 52.0, "IB", 20.0, "VSS", 40.0)                 # Cvg
-    cap_down(d, 55.0, y0, 8.0, "RFIN", 57.0, "GD", 61.5)                     # Cc
 
-    # NMOS ROW: detector and replica, one finger each, A B B A seven times between two dummies a side
-    tap(d, "ptap1", 0.5, yn, N, "VSS")
+    # NMOS ROW: detector and replica, one finger each, A B B A seven times between two dummies a side.
+    # The RF gate node GD stays out of the channel: a short Metal2 bus over the fingers joins the
+    # detector gates, the coupling capacitor Cc and the gate resistor beside them.
     pattern = "dd" + "ABBA" * 7 + "dd"
     nets = {"A": ("GD", "D"), "B": ("IB", "DR"), "d": ("VSS", "VSS")}
     x0, pitch = 4.0, 1.3
+    top = yn - 2.5  # Activ top of the fingers
+    gd = top + 1.6  # the gate bus
     cell = d.pcell("nmos", w="0.5u", l="0.25u", ng=1)
-    bus = {"D": yn - 1.3, "DR": yn - 2.0}
-    strap = yn - 3.4
+    bus = {"D": top - 1.3, "DR": top - 2.0}
+    strap = top - 3.4
     for k, kind in enumerate(pattern):
         x = x0 + k * pitch
-        d.place(cell, x, yn - 0.5)
+        d.place(cell, x, top - 0.5)
         gate, drain = nets[kind]
         gx = x + 0.465
-        d.rect("GatPoly", gx - 0.125, yn + 0.18, gx + 0.125, yn + 0.85)
-        d.rect("GatPoly", gx - 0.18, yn + 0.67, gx + 0.18, yn + 1.03)
-        d.rect("Cont", gx - 0.08, yn + 0.77, gx + 0.08, yn + 0.93)
-        d.rect("Metal1", gx - 0.16, yn + 0.69, gx + 0.16, yn + 1.01)
-        d.risers.append((gx, yn + 0.85, gate))
-        d.rect("Metal1", x + 0.07, yn - 0.4, x + 0.23, strap)                         # source to the tie
-        if drain == "VSS":
-            d.rect("Metal1", x + 0.70, yn - 0.4, x + 0.86, strap)
+        d.rect("GatPoly", gx - 0.125, top + 0.18, gx + 0.125, top + 0.85)
+        d.rect("GatPoly", gx - 0.18, top + 0.67, gx + 0.18, top + 1.03)
+        d.rect("Cont", gx - 0.08, top + 0.77, gx + 0.08, top + 0.93)
+        d.rect("Metal1", gx - 0.16, top + 0.69, gx + 0.16, top + 1.01)
+        if gate == "GD":
+            d.rect("Metal1", gx - 0.13, top + 0.85, gx + 0.13, gd + 0.15)
+            d.rect("Via1", gx - 0.095, gd - 0.095, gx + 0.095, gd + 0.095)
         else:
-            d.rect("Metal1", x + 0.70, yn - 0.4, x + 0.86, bus[drain] - 0.18)
+            d.risers.append((gx, top + 0.85, gate))
+        d.rect("Metal1", x + 0.07, top - 0.4, x + 0.23, strap)                        # source to the tie
+        if drain == "VSS":
+            d.rect("Metal1", x + 0.70, top - 0.4, x + 0.86, strap)
+        else:
+            d.rect("Metal1", x + 0.70, top - 0.4, x + 0.86, bus[drain] - 0.18)
             d.rect("Metal1", x + 0.65, bus[drain] - 0.18, x + 0.91, bus[drain] + 0.18)
             d.rect("Via1", x + 0.685, bus[drain] - 0.095, x + 0.875, bus[drain] + 0.095)
     end = x0 + len(pattern) * pitch
     length = round(end - x0 + 0.5, 1)
     d.place(d.pcell("ptap1", w=f"{length}u", l="1u"), x0 - 0.5, strap - 0.5)
-    d.rect("Metal1", x0 - 1.6, strap - 0.2, x0, strap + 0.2)
-    d.exit(x0 - 1.4, strap, "VSS")
+    d.rect("Metal1", end - 0.5, strap - 0.2, end + 2.6, strap + 0.2)
+    d.exit(end + 2.4, strap, "VSS")
     for offset, net in [(1.0, "D"), (1.7, "DR")]:
         d.rect("Metal2", x0 + 0.5, bus[net] - 0.15, end + offset + 0.2, bus[net] + 0.15, net)
         d.exit(end + offset, bus[net], net, bottom="Metal2")
+    last_a = x0 + pattern.rindex("A") * pitch + 0.465
+
+    # RF coupling Cc, its bottom plate straight onto the gate bus, RFIN up to its track
+    cc = gd - 10.4
+    mim_unit(d, 8.0, -10.0, cc)
+    tv = cc + 8.0 + 1.2
+    d.rect("TopMetal1", -8.0 - 0.82, cc + 4.0, -8.0 + 0.82, tv + 0.63, "RFIN")
+    d.rect("TopVia1", -8.0 - 0.21, tv - 0.21, -8.0 + 0.21, tv + 0.21)
+    d.rect("Metal5", -8.0 - 0.31, tv - 0.31, -8.0 + 0.31, gd + 0.2, "RFIN")
+    d.exit_down(-8.0, gd, "RFIN", "Metal5")
+    d.rect("Metal5", -3.5 - 0.3, cc + 7.7, -3.5 + 0.3, gd + 0.2, "GD")
+    d.via(-3.5, gd, "Metal2", "Metal5", "GD")
+    d.rect("Metal2", -3.7, gd - 0.15, last_a + 0.2, gd + 0.15, "GD")
+    # gate resistor: its near end on the bus, its far end (IB) beside it up to the channel
+    points, _ = resistor(d, 17, 0, 1.0, gd - 0.9, N, [None, None])
+    (nx, ny), (fx, fy) = points
+    d.rect("Metal1", nx - 0.13, ny, nx + 0.13, gd + 0.15)
+    d.rect("Via1", nx - 0.095, gd - 0.095, nx + 0.095, gd + 0.095)
+    d.rect("Metal1", fx - 0.23, fy - 0.13, fx + 1.2, fy + 0.13)
+    d.exit(fx + 1.0, fy, "IB")
 
     Mos(d, "nmos", 0.5, 0.25, 49.6, yn, N).connect("VSS", "IB", "IB")        # Mb
     Mos(d, "nmos", 0.3, 0.13, 52.6, yn, N).connect("VSS", "PD", "IB")        # Mpd
@@ -538,11 +564,6 @@ def envdet(d):
                     d.rect("Via1", px_ - 0.095, py_ - 0.095, px_ + 0.095, py_ + 0.095)
         d.exit(*contacts[chain[0]][0], first)
         d.exit(*contacts[chain[-1]][0], last)
-    # gate resistor: its far end leaves beside it
-    points, _ = resistor(d, 17, 0, 156.0, yn, N, ["IB", None])
-    fx, fy = points[1]
-    d.rect("Metal1", fx - 0.23, fy - 0.13, fx + 1.2, fy + 0.13)
-    d.exit(fx + 1.0, fy, "GD")
     tap(d, "ptap1", 159.0, yn, N, "VSS")
 
     track, span = d.channel(order, 0.0)

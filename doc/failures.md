@@ -16,6 +16,34 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **The 5.8 GHz average read 3% low with a 5 ps print step**, and its last two averages then differed by
   more than 1%. The run uses a 3 ps step, which is within 0.5% of a 2 ps run.
 
+- **The detector drew 114 nA in power-down at fast_hot (review R3-3).** PD grounded IB, but Mdet and
+  Mrep (VGS = 0) still sat under the full supply through RL and RLr. A 4/0.5 um PMOS switch opened by
+  PD now feeds RL, RLr, the limiter and its amplifier (the node VDDS), shared by both sides: its drop
+  while listening is 8.5 mV at tt and 16.6 mV at fast_hot (operating points of the clamp runs).
+  Detector supply current with PD high (benches/envdet_pd.sp), before (the schematic of commit
+  5342dc8) and after (extracted): 1.38 and 0.014 nA at tt, 0.005 and 0.038 nA at slow_cold, 113.9 and
+  1.05 nA at fast_hot (`signoff sim signoff/envdet.toml pd --corner CORNER`).
+- **The limiter clamped VREP - VDET near 0.3 V, not 0.1 V (review R3-5).** Its gate sat at DR, so it
+  needed a threshold of overdrive, and an exponential clamp that leaves the -40 dBm step alone cannot
+  be sharper than about 0.25 V from rest to 8 uA. The follower's gate is now driven by a small
+  amplifier: a pair of 20 units on D against one on DR, its tail a copy of the bias diode, a 1:1 PMOS
+  mirror; the follower turns on once D is about nUT ln 20 below DR and the loop holds it there.
+  VREP - VDET with 2 and 8 uA of extra detector current, schematic, IB at the bias cell's current of
+  the corner (`signoff sim signoff/envdet.toml clamp --corner CORNER --schematic`; before: the same
+  bench on the schematic of commit 5342dc8): tt 241 and 277 mV before, 73 and 76 mV after; slow_cold
+  344 and 376 mV before, 93 and 115 mV after; fast_hot 125 and 159 mV before, 56 and 86 mV after.
+  Extracted (`signoff run signoff/envdet.toml`): 81 and 87 mV at tt, 92 and 112 mV at slow_cold, 64
+  and 44 mV at fast_hot, where the strong carrier also pulls the replica down. The step at the -40 dBm
+  current (about 230 nA) against the slope at 56 nA reads -3.0, +1.0 and +5.1% at tt, slow_cold and
+  fast_hot after, -1.6, +0.2 and +8.1% before: the clamp cuts nothing that the search's 2% noise can
+  show, and the 5% at fast_hot is the load's own compression.
+- **The clamp bench's first search read the supply current with the wrong sign** and drove the
+  carrier to 10 V, where ngspice stopped ("timestep too small"); then it kept its results in vectors
+  that the next run destroyed. The sign is right, the ceiling is 5 V and the results are stored before
+  each run is cleared.
+- **A 2 MHz carrier switched on at once stopped the extracted detector at slow_cold** ("timestep too
+  small" at ib_det on the carrier's first step). The carrier rises over 1 us.
+
 ## Reference
 
 - **Power-down current of 20-140 nA.** The 16 low-threshold units of the multiplier leaked from the
@@ -151,3 +179,12 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **The schematic's Miller fault no longer changes what the chain simulates** once bbamp is drawn:
   the benches take the extracted netlist, so tests/faults/miller_cap_on_diode.patch now misconnects
   C16 in the drawing script.
+- **The RF gate node GD carried 39 fF of wiring** (18 fF of it to IB) when the detector gates, Cc
+  and the gate resistor met on a channel track, against the 2 fF that the schematic estimated: with
+  the board match of the benches (14 nH, 40 fF, tuned on the schematic) the rectified current at
+  -40 dBm and tt fell to 37 nA, and the 5.8 GHz run did not settle. A short Metal2 bus over the
+  fingers now joins the detector gates, Cc (beside the array) and the gate resistor: 10.5 fF
+  (`signoff extract signoff/envdet.toml`), 137 nA at -40 dBm and tt through the same match
+  (build-only check of rf_level.calibrate on the extracted detector). The drawn input still resonates
+  with that match at 5.40 GHz instead of 5.77: a 33 fF shunt puts it at 5.74 GHz, with 3.79 V/V
+  from the source to the gate at 5.8 GHz against 3.75 on the schematic (AC sweep, tt).
