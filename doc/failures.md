@@ -32,8 +32,8 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the corner (`signoff sim signoff/envdet.toml clamp --corner CORNER --schematic`; before: the same
   bench on the schematic of commit 5342dc8): tt 241 and 277 mV before, 73 and 76 mV after; slow_cold
   344 and 376 mV before, 93 and 115 mV after; fast_hot 125 and 159 mV before, 56 and 86 mV after.
-  Extracted (`signoff run signoff/envdet.toml`): 81 and 87 mV at tt, 92 and 112 mV at slow_cold, 64
-  and 44 mV at fast_hot, where the strong carrier also pulls the replica down. The step at the -40 dBm
+  Extracted (`signoff run signoff/envdet.toml`): 80 and 85 mV at tt, 92 and 112 mV at slow_cold, 63
+  and 42 mV at fast_hot, where the strong carrier also pulls the replica down. The step at the -40 dBm
   current (about 230 nA) against the slope at 56 nA reads -3.0, +1.0 and +5.1% at tt, slow_cold and
   fast_hot after, -1.6, +0.2 and +8.1% before: the clamp cuts nothing that the search's 2% noise can
   show, and the 5% at fast_hot is the load's own compression.
