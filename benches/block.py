@@ -1,9 +1,3 @@
-"""Runs a drawn block's own deck at signoff's corner, the block fed with the bias cell's reference current there.
-
-The block configurations judge one block on its extracted netlist, and the bias cell is not drawn, so
-the deck's bias is an ideal current {ib} at the bias cell's own figure for the corner.
-    python3 benches/block.py DECK FIGURE...   (prints each FIGURE = value)
-"""
 import sys
 from pathlib import Path
 
@@ -24,6 +18,9 @@ def block_deck(setting, deck):
 
 
 def main(setting):
+    """python3 benches/block.py DECK FIGURE...: a drawn block's own deck at signoff's corner, printing
+    each FIGURE = value. The block configurations judge one block on its extracted netlist and the bias
+    cell is not drawn, so the deck's bias is an ideal current {ib} at the bias cell's figure there."""
     deck, figures = sys.argv[1], sys.argv[2:]
     found = run(setting, Path(deck).stem, block_deck(setting, deck), wanted=figures)
     for figure in figures:

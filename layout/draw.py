@@ -1,7 +1,3 @@
-# Draws bbamp or envdet from the kit's PCells with straight wires:
-#   klayout -zz -r layout/draw.py -rd block=bbamp -rd gds=build/layout/bbamp.gds
-# Devices sit in rows on both sides of one channel of Metal2 tracks, one track a net; each
-# terminal leaves its device through a stack of vias and drops to its net's track on Metal3.
 import pya
 
 LAYERS = {
@@ -18,6 +14,11 @@ PAD = 0.4
 
 
 class Drawing:
+    """One block drawn from the kit's PCells with straight wires (klayout -zz -r layout/draw.py
+    -rd block=bbamp -rd gds=build/layout/bbamp.gds). Devices sit in rows on both sides of one channel
+    of Metal2 tracks, one track a net; each terminal leaves its device through a stack of vias and
+    drops to its net's track on Metal3."""
+
     def __init__(self, name):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
@@ -573,13 +574,13 @@ def envdet(d):
 
 BLOCKS = {"bbamp": bbamp, "envdet": envdet}
 
-if __name__ == "__main__" or True:
-    drawing = Drawing(block)
-    BLOCKS[block](drawing)
-    problems = drawing.check_shorts()
-    for line in problems[:40]:
-        print("short:", line)
-    drawing.layout.write(gds)
-    print(f"{block}: {len(problems)} routing conflicts; written to {gds}")
-    if problems:
-        raise SystemExit(1)
+# block and gds come from klayout's -rd options
+drawing = Drawing(block)
+BLOCKS[block](drawing)
+problems = drawing.check_shorts()
+for line in problems[:40]:
+    print("short:", line)
+drawing.layout.write(gds)
+print(f"{block}: {len(problems)} routing conflicts; written to {gds}")
+if problems:
+    raise SystemExit(1)

@@ -1,7 +1,7 @@
-# Plots a drawn block for the datasheet: klayout -zz -r layout/plot.py -rd gds=IN.gds -rd png=OUT.png
 import os
 import pya
 
+# gds and png come from klayout's -rd options (layout/layout.mk)
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
