@@ -178,7 +178,8 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **Two VSS drops 0.13 um apart made one Via2 of odd size** (V2.a): the divider moved 2 um.
 - **The schematic's Miller fault no longer changes what the chain simulates** once bbamp is drawn:
   the benches take the extracted netlist, so tests/faults/miller_cap_on_diode.patch now misconnects
-  C16 in the drawing script.
+  C16 in the drawing script (built by `make layout`): -76.7 deg at tt on the extracted amplifier
+  (`signoff sim signoff/isotol.toml amp --corner tt --samples 0` with the patch applied).
 - **The RF gate node GD carried 39 fF of wiring** (18 fF of it to IB) when the detector gates, Cc
   and the gate resistor met on a channel track, against the 2 fF that the schematic estimated: with
   the board match of the benches (14 nH, 40 fF, tuned on the schematic) the rectified current at
