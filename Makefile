@@ -7,9 +7,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain chain-transistors test signoff clean check-tools record model-parameters
 
-all: netlists logic cosim
+all: netlists logic cosim layout
 
 include rtl/logic.mk
+include layout/layout.mk
 
 # CO-SIMULATED LOGIC
 # The chain transients run the gate netlist in Icarus through ngspice's d_cosim.
