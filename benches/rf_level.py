@@ -4,7 +4,7 @@ from ngspice import BenchError, run
 
 MATCH_INDUCTANCE = 14e-9  # board L-match, series inductor, tuned at tt
 MATCH_Q = 10
-MATCH_SHUNT = 40e-15  # board L-match, shunt capacitor at RFIN
+MATCH_SHUNT = 33e-15  # board L-match, shunt capacitor at RFIN, tuned to the drawn detector (5.74 GHz)
 SOURCE_OHMS = 50
 RF_HZ = 5.8e9
 CARRIER_HZ = 2e6
