@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain chain-transistors test signoff clean check-tools record model-parameters
 
-all: netlists logic cosim layout
+all: netlists logic cosim layout extracted
 
 include rtl/logic.mk
 include layout/layout.mk
@@ -21,6 +21,19 @@ cosim: $(COSIM)
 $(COSIM): rtl/isotol_logic_cosim.sv build/logic/isotol_logic.v
 	@iverilog -g2012 -s isotol_logic_cosim -o $@ $^ $(LOGIC_MODELS) >build/logic/cosim.log 2>&1 \
 	  || { cat build/logic/cosim.log; rm -f $@; exit 1; }
+
+# EXTRACTED NETLISTS
+# Magic's extraction of each drawn block, with its parallel fingers merged into one device each;
+# the chain simulates these (signoff/isotol.toml, extracted).
+EXTRACT_CELLS := envdet bbamp
+EXTRACTED := $(EXTRACT_CELLS:%=build/extracted/%.merged.spice)
+.PHONY: extracted
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge.py
+	@mkdir -p $(@D)
+	@signoff extract signoff/$*.toml $* >build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	@python3 layout/merge.py build/extracted/$*.spice $@
 
 check-tools:
 	@for tool in xschem ngspice yosys signoff; do \

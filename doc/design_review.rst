@@ -94,3 +94,103 @@ column, and doc/review.md gives its state after the latest run.
      - Medium
      - Every interferer lasts at least 830 us, and the run reports COMP edges per envelope period.
      - Reject bench; row quiet_two_edges.
+   * - R3-1
+     - With the standard cells in the matrix a chain time point costs 92 ms and clock edges add
+       130-240 points each: 80 minutes of one thread for a wake run.
+     - High
+     - The chain runs (settle, wake, window, reject) simulate the logic's gate netlist in d_cosim
+       (Icarus) with kit cells on transistors at its boundary; xtrtol 7, reltol 1e-3, chgtol 1e-16.
+     - Every chain bench prints chain_cpu_s; README, table of CPU time by bench.
+   * - R3-2
+     - Chain runs stop at slow_cold and fast_hot with a NaN in the Newton solution at a clock edge.
+     - High
+     - As R3-1; the chain also powers up from zero with PD high (uic), which removes the operating
+       point that failed at slow_cold; the host's pin offsets are gone.
+     - settle, wake and window rows with figures at every corner.
+   * - R3-3
+     - PD grounds the detector's bias, so its loads leak 114 nA at fast_hot, and the logic leaks
+       about 750 nA.
+     - High
+     - A PMOS switch opened by PD feeds the detector's loads and limiter; the logic has its own
+       supply switch with its outputs held in power-down.
+     - envdet pd bench (signoff/envdet.toml); pd bench at every corner (powerdown_current).
+   * - R3-4
+     - The amplifier and comparator benches used an ideal 100 nA; with the reference's 56-193 nA
+       the high-pass corner and the overload recovery move.
+     - Medium
+     - Both benches take their bias from the bias cell; the amplifier's tail and output currents
+       are 1.5 times larger for recovery at slow_cold.
+     - amp bench rows amp_highpass (<= 2 kHz) and amp_recovery (<= 5 us) at every corner.
+   * - R3-5
+     - The limiter clamps near 0.3 V; a -20 dBm 32 kHz interferer at slow_cold merges two COMP
+       pulses into a period inside the window.
+     - High
+     - A clamp amplifier drives the limiter, about 85 mV for 8 uA of extra detector current.
+     - envdet clamp bench, row clamp_overload (signoff/envdet.toml); reject bench row
+       quiet_two_edges at every corner.
+   * - R3-6
+     - The ramps idle at the rail in silence, and the first delays after silence are early.
+     - Low
+     - In SILENT the logic restarts the ramps on each synchronised FIRE_L.
+     - Logic testbench case for a period after silence; window bench probes.
+   * - R3-7
+     - COMP rises in 5.7 ns at slow_cold against the slow Liberty's 2.51 ns clock transition.
+     - Medium
+     - Four inverters after the comparator's latch, each about twice the last.
+     - comp_edge bench, row comp_edge (<= 2.5 ns) at every corner and at twelve crossings.
+   * - R3-8, R3-14
+     - BIAS_OK stays high in a 0.6 V dip at ff, 1.32 V, -20 C.
+     - Medium
+     - Three attempts at a trip point that holds over corners, recorded in doc/failures.md; none
+       kept (each broke the start-up or the operating point elsewhere).
+     - startup bench rows bias_ok_dip and bias_ok_clean at -20 and 85 C at every corner (open on
+       signoff/pending).
+   * - R3-9
+     - A new user's make test stopped at a missing pytest, and the main job took 80 minutes.
+     - Medium
+     - The Makefile installs pytest and matplotlib into build/venv; the main job runs the fast
+       chain.
+     - .ci/run calls make test with an empty HOME.
+   * - R3-10
+     - The delay cell's bench pinned 27 C and was in no configuration.
+     - Low
+     - No .temp line; the bench is in the configuration at every corner.
+     - delay bench rows delay_reset and delay_powerdown.
+   * - R3-11
+     - The specification words the settle and wake rows with the rest of the macro on transistors.
+     - Medium
+     - CI judges them with the co-simulated gate netlist; make chain-transistors reruns them at tt
+       with the logic on transistors, and its result is recorded in the README.
+     - README, transistor-logic runs.
+   * - R3-12
+     - A start-up bench with the logic on transistors at every corner cannot run.
+     - Medium
+     - The start-up bench stays bias-only at every corner; a power-on deck at tt holds the bias
+       and the logic on transistors.
+     - startup rows at every corner; poweron bench at tt.
+   * - R3-13
+     - A 150 thread-minute budget does not close.
+     - Medium
+     - 250 thread-minutes; CPU time of each bench in the README.
+     - README, table of CPU time by bench.
+   * - R3-15
+     - The 270 kHz alias run stopped at the detector drain.
+     - Medium
+     - The clamp amplifier of R3-5 keeps the drain out of deep overload.
+     - Row quiet_alias at 270 kHz.
+   * - R3-16
+     - After a 6 kHz -20 dBm interferer at fast_hot, COMP rises with no RF 204 us later.
+     - Medium
+     - The clamp of R3-5 keeps VAMP off the rail.
+     - Reject bench figure comp_edges_after, row quiet_after (250 us of record after the
+       interferer) at every corner.
+   * - X-1
+     - Crossed corners: slow and hot at low supply, fast and cold at high supply, fast and hot at
+       low supply, sf and fs at both ends, resistors against capacitors, passives against
+       transistors (twelve corners, block benches only).
+     - Check
+     - BIAS_OK at ff, -20 C (R3-8) is the one case that failed; the amplifier's margin, high-pass
+       corner and recovery, the comparator's hysteresis and edge, the reference's start-up and the
+       delay cell's reset and power-down held at all twelve.
+     - Run outside CI once (signoff sim on a scratch configuration of the twelve corners); figures
+       in doc/review.md.
