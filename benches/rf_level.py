@@ -109,13 +109,17 @@ def rf_current(setting, pin_dbm, netlist=None, name="rf", lengths=(130, 260, 520
 
 
 def carrier_current(setting, amplitude, name="carrier"):
-    """Rectified detector current for a 2 MHz carrier of the given amplitude through the match's output impedance."""
+    """Rectified detector current for a 2 MHz carrier of the given amplitude through the match's output impedance.
+
+    The current is averaged over the carrier's first period, with the drain still held by its
+    capacitor, as in the 5.8 GHz run. Later the detector's clamp takes a strong carrier's drain
+    current, and at -20 dBm no amplitude would then reach the 5.8 GHz current."""
     resistance, inductance = output_impedance()
     start, period = 200e-9, 1 / CARRIER_HZ
-    windows = [("rest", 50e-9, start), ("driven", start + period, start + 2 * period)]
+    windows = [("rest", 50e-9, start), ("driven", start, start + period)]
     source = [f"vsource source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER_HZ:g} {start:g})",
               f"rsource source match_1 {resistance:.6g}", f"lsource match_1 rfin {inductance:.6g}"]
-    deck = _detector_deck(setting, setting.netlist, source, start + 2 * period, windows, "1n")
+    deck = _detector_deck(setting, setting.netlist, source, start + period, windows, "1n")
     found = run(setting, name, deck, wanted=("rest", "driven"))
     return abs(found["driven"] - found["rest"])
 
