@@ -285,12 +285,12 @@ def bbamp(d):
     Mos(d, "pmos", 0.3, 0.13, 9.4, yp, P).connect("VDD", "PDB", "PB")         # M9
     Mos(d, "pmos", 2, 4, 11.7, yp, P).connect("VDD", "PB", "PB")              # M8
     Mos(d, "pmos", 1, 0.5, 18.0, yp, P).connect("VDD", "PD", "RT")            # M10
-    Mos(d, "pmos", 6, 4, 20.7, yp, P).connect("VDD", "PB", "TAIL")            # M21
-    Mos(d, "pmos", 8, 4, 26.4, yp, P).connect("VDD", "PB", "VAMP")            # M27
+    Mos(d, "pmos", 9, 4, 20.7, yp, P).connect("VDD", "PB", "TAIL")            # M21
+    Mos(d, "pmos", 12, 4, 26.4, yp, P).connect("VDD", "PB", "VAMP")           # M27
     tap(d, "ntap1", 32.1, yp, P, "VDD")
     Mos(d, "pmos", 0.5, 20, 35.1, yp, P).connect("VDD", "PB", "GN")           # M15
     tap(d, "ntap1", 56.8, yp, P, "VDD")
-    well(d, -0.5, 59.3, yp, P, 9.0)
+    well(d, -0.5, 59.3, yp, P, 13.0)
 
     # input pair, halves interleaved A B B A in the TAIL well
     tap(d, "ntap1", 62.0, yp, P, "TAIL")
@@ -391,8 +391,8 @@ def bbamp(d):
             d.exit_down(x, ay - 2.0, net, "Metal4")
 
     # VREF DECOUPLING C1, MILLER C16, over the VDD well; their plates leave between the PMOS row's exits
-    cap_down(d, 4.0, yp + 12.0, 25.8, "VREF", 13.0, "VSS", 21.9)              # C1
-    cap_down(d, 34.0, yp + 12.0, 25.8, "O1", 40.0, "VAMP", 50.0)             # C16
+    cap_down(d, 4.0, yp + 16.0, 25.8, "VREF", 13.0, "VSS", 21.9)              # C1
+    cap_down(d, 34.0, yp + 16.0, 25.8, "O1", 40.0, "VAMP", 50.0)             # C16
 
     track, span = d.channel(order, 0.0)
     # the ports, and the inner nets that benches probe (inputs of the OTA, its first stage)
