@@ -1,4 +1,4 @@
-Isotol detector: limiter clamp against extra detector current, and the small-signal step it leaves
+Isotol detector: limiter clamp against 2 and 8 uA of extra detector current
 .include ../build/xschem/envdet.spice
 
 * SUPPLY AND BIAS
@@ -10,12 +10,16 @@ VPD pd 0 0
 IIB vdd ib_det {ib}
 
 * DETECTOR
-* a 2 MHz carrier from the match's output impedance raises the detector current; it rises over
-* 1 us from 10 us, since a strong carrier switched on at once stops ngspice at its first step;
+* a 2 MHz carrier from the match's output impedance raises the detector current; its amplitude
+* holds the 2 uA level from 4 us and the 8 uA level from 18 us, each reached over 1 us, since a
+* strong carrier switched on at once stops ngspice at its first step;
 * the amplifier's input capacitors load VDET and VREP
-VCARRIER carrier 0 dc 0 sin(0 0.1 2meg 0 0 0)
-VRAMP ramp 0 pwl(0 0 10u 0 11u 1)
-BRF rf_source 0 v = v(carrier)*v(ramp)
+VCARRIER carrier 0 dc 0 sin(0 1 2meg 0 0 0)
+VLOW low 0 dc 0
+VHIGH high 0 dc 0
+VFIRST first 0 pwl(0 0 3u 0 4u 1 17u 1 18u 0)
+VSECOND second 0 pwl(0 0 17u 0 18u 1)
+BRF rf_source 0 v = v(carrier)*(v(low)*v(first) + v(high)*v(second))
 RSOURCE rf_source rfin 1156
 xdut vdd_det 0 pd rfin vdet vrep ib_det envdet
 CINN vdet 0 2p
@@ -23,50 +27,90 @@ CINP vrep 0 2p
 
 .control
 option method=gear reltol=1e-4
-* BISECTION ON LOG AMPLITUDE FOR EACH TARGET CURRENT
-* rest averaged over 5-10 us, carrier from 10 us, its level over 30-40 us (20 whole cycles);
-* 7 halvings of 2.7 decades of amplitude find each current within about 10%
-let targets = vector(4)
-let targets[0] = 56e-9
-let targets[1] = 223e-9
-let targets[2] = 2e-6
-let targets[3] = 8e-6
-let found_di = vector(4)
-let found_dv = vector(4)
-let k = 0
-while k < 4
-  let lo = 0.01
-  let hi = 5
-  let iter = 0
-  while iter < 7
-    let mid = sqrt(lo*hi)
-    let amp = mid
-    alter @vcarrier[sin] = [ 0 $&amp 2meg 0 0 0 ]
-    tran 20n 40u
-    let diff = v(vrep) - v(vdet)
-    meas tran irest avg i(vmeter) from=5u to=10u
-    meas tran irf avg i(vmeter) from=30u to=40u
-    meas tran vrest avg diff from=5u to=10u
-    meas tran vrf avg diff from=30u to=40u
-    let di = irf - irest
-    let found_di[k] = di
-    let found_dv[k] = vrf - vrest
-    if di > targets[k]
-      let hi = mid
-    else
-      let lo = mid
+* SECANT ON LOG AMPLITUDE, BOTH LEVELS IN ONE RUN
+* rest averaged over 1-3 us; each level read over 8 whole cycles from 9 us after it is reached, when
+* VREP - VDET is within 0.5 mV of its value at 30 us (tt); the extra current grows about as the
+* amplitude squared, so the first step takes that slope and later steps the slope of the last two
+* runs; six runs at most, each current within 2% of its target, the carrier under 5 V
+* first guess: the amplitudes found at tt, scaled as ib to the power 0.75 (found at the three corners)
+let targets = vector(2)
+let targets[0] = 2e-6
+let targets[1] = 8e-6
+let scale = (@iib[dc]/100e-9)^0.75
+let amps = vector(2)
+let amps[0] = 1.18*scale
+let amps[1] = 2.41*scale
+let last_amps = vector(2)
+let last_di = vector(2)
+let found_di = vector(2)
+let found_dv = vector(2)
+let slope = 2
+let step = 0
+let worst = 1
+let converged = 0
+let runs = 0
+while runs < 6
+  let a_low = amps[0]
+  let a_high = amps[1]
+  alter @vlow[dc] = $&a_low
+  alter @vhigh[dc] = $&a_high
+  tran 20n 30u
+  let diff = v(vrep) - v(vdet)
+  meas tran irest avg i(vmeter) from=1u to=3u
+  meas tran ilow avg i(vmeter) from=13u to=17u
+  meas tran ihigh avg i(vmeter) from=26u to=30u
+  meas tran vrest avg diff from=1u to=3u
+  meas tran vlow avg diff from=13u to=17u
+  meas tran vhigh avg diff from=26u to=30u
+  let found_di[0] = ilow - irest
+  let found_di[1] = ihigh - irest
+  let found_dv[0] = vlow - vrest
+  let found_dv[1] = vhigh - vrest
+  destroy all
+  let runs = runs + 1
+  let worst = 0
+  let k = 0
+  while k < 2
+    if found_di[k] < 1e-9
+      let found_di[k] = 1e-9
     end
-    let iter = iter + 1
-    destroy all
+    let miss = abs(ln(found_di[k]/targets[k]))
+    if miss > worst
+      let worst = miss
+    end
+    if runs > 1
+      let slope = ln(found_di[k]/last_di[k])/ln(amps[k]/last_amps[k])
+      if slope < 1
+        let slope = 1
+      end
+      if slope > 4
+        let slope = 4
+      end
+    end
+    let last_di[k] = found_di[k]
+    let last_amps[k] = amps[k]
+    let step = exp(ln(targets[k]/found_di[k])/slope)
+    let amps[k] = amps[k]*step
+    if amps[k] > 5
+      let amps[k] = 5
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if worst < 0.02
+    let converged = 1
+    break
+  end
 end
+let amplitude_v = last_amps
 let extra_ua = found_di*1e6
 let diff_mv = found_dv*1e3
-print extra_ua diff_mv
-let clamp_2ua_mv = found_dv[2]*1e3
-let clamp_8ua_mv = found_dv[3]*1e3
-let step_loss_pct = 100*(1 - (found_dv[1]/found_di[1])/(found_dv[0]/found_di[0]))
-print clamp_2ua_mv clamp_8ua_mv step_loss_pct
+print runs amplitude_v extra_ua diff_mv
+if converged = 1
+  let clamp_2ua_mv = found_dv[0]*1e3
+  let clamp_8ua_mv = found_dv[1]*1e3
+  print clamp_2ua_mv clamp_8ua_mv
+else
+  echo "clamp search: no current within 2% of its target after six runs"
+end
 .endc
 .end
