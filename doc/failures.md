@@ -269,3 +269,18 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   (build-only check of rf_level.calibrate on the extracted detector). The drawn input still resonates
   with that match at 5.40 GHz instead of 5.77: a 33 fF shunt puts it at 5.74 GHz, with 3.79 V/V
   from the source to the gate at 5.8 GHz against 3.75 on the schematic (AC sweep, tt).
+- **The drawing fell behind the schematic**: M21 and M27 were widened in the bbamp schematic to 9 and
+  12 um (overload recovery at slow_cold) while the drawing script still placed 6 and 8 um. Both are
+  now drawn as single fingers of the schematic's width, with the VDD well 4 um deeper and C1 and C16
+  4 um higher (DRC clean, LVS matched: `signoff run signoff/bbamp.toml --only drc,lvs`).
+- **The schematic's feedback-capacitor fault no longer changed what the model simulates**: the model
+  bench takes bbamp's extracted netlist, so m=2 on Cf in the schematic left the drawn amplifier as it
+  was. tests/faults/feedback_cap_doubled.patch now draws the array's centre dummy as a second feedback
+  unit (built by `make layout`).
+- **The clamp bench cost 26 CPU-minutes a sign-off run** (`signoff run -j 2 signoff/envdet.toml`: 1567 s
+  user, 16:52 wall): it bisected the carrier amplitude seven times for each of four currents, a 40 us
+  transient each time, 28 a corner. Only the 2 and 8 uA levels are kept, both in one 30 us run, and a
+  secant on log amplitude (slope 2 at first, the first guess scaled from tt by ib^0.75) brings each
+  current within 2% of its target in two or three runs: 157 s user, 2:43 wall with -j 1. VREP - VDET
+  at 8 uA, extracted detector, before and after: 85.1 and 84.8 mV at tt, 111.7 and 110.5 at slow_cold,
+  42.2 and 41.4 at fast_hot. The step-loss figure (56 and 223 nA) is no longer computed.
