@@ -114,7 +114,7 @@ def netlist_source(folder):
     """schematic, or the cells whose netlist signoff took from an extracted layout."""
     extracted = sorted(path.stem for path in folder.glob("*.spice") if ".schematic" not in path.name)
     extracted = [name for name in extracted if name in ("bias", "envdet", "bbamp", "comp", "delay_cell")]
-    return f"extracted {', '.join(extracted)}" if extracted else "schematic"
+    return f"extracted {' and '.join(extracted)}, the rest schematic" if extracted else "schematic"
 
 
 def row_figures(config):

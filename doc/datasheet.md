@@ -5,7 +5,7 @@ terminal, on IHP SG13G2 (sg13_lv devices, rhigh, cap_cmim). It listens for the 1
 wake-up pattern on a 5.8 GHz carrier and raises WAKE after THR consecutive envelope periods whose
 length falls inside a window around 14 kHz. Envelopes from phones and WLAN fall outside the window
 and do not wake the host. The macro runs from one 1.08-1.32 V supply between -20 and 85 C, takes a
-256 kHz clock from the host, and draws about 8 uA while listening.
+256 kHz clock from the host, and draws under the specification's 12 uA while listening.
 
 A subthreshold square-law detector and a matched replica turn the carrier into a differential
 envelope, so supply and temperature cancel between them. A capacitive-feedback amplifier (gain 5)
@@ -19,22 +19,22 @@ periods that end between them.
 ## Block diagram
 
 ```
-              board                  analog core                                 logic (CLK)
- 50 ohm -- L-match --RFIN--> envdet --VDET/VREP--> bbamp --VAMP--> comp --COMP--> edge capture,
-          (Q = 10)           detector + replica    x5, AC          hysteresis     period check,
-                                                                                   counter >= THR --> WAKE
- bias --IB--> every block                          delay_s --FIRE_S--> 
-      --BIAS_OK--> reset, SETTLE                   delay_l --FIRE_L-->  SETTLE, DLY_RST
-                                                      ^--- DLY_RST, WTRIM[4:0] ---+
- PD --> every block and the logic (asynchronous)           TRIM: FIRE_L on WAKE
+   board                     analog core                                      logic (CLK)
+ 50 ohm - L-match -RFIN-> envdet -VDET/VREP-> bbamp -VAMP-> comp ---COMP---> edge capture,
+          (Q = 10)        detector+replica    x5, AC        hysteresis       period check,
+                                                                             counter >= THR ---> WAKE
+ bias -IB-> every block                       delay_s ------FIRE_S------>   SETTLE, trim mode
+      -BIAS_OK-> logic reset                  delay_l ------FIRE_L------>
+                                                 ^---- DLY_RST, WTRIM[4:0] ----+
+ PD -> every block and the logic (asynchronous)
 ```
 
 | block | function |
 |---|---|
-| bias | weak-inversion beta multiplier with rhigh, 100 nA at tt, continuous start-up; BIAS_OK falls in a brown-out |
+| bias | weak-inversion beta multiplier with rhigh, designed for 100 nA at tt, start-up that senses continuously, BIAS_OK that falls in a brown-out |
 | envdet | common-source NMOS detector in subthreshold with a matched replica, two poles, a limiter |
-| bbamp | two-stage Miller amplifier with capacitive feedback (Cin/Cf = 5), band about 1 kHz to 150 kHz at tt |
-| comp | continuous-time comparator, about 20 mV of hysteresis, reference is VAMP low-passed (about 200 us) |
+| bbamp | two-stage Miller amplifier with capacitive feedback (Cin/Cf = 5) and a high-ohmic DC path across Cf |
+| comp | continuous-time comparator, hysteresis by positive feedback, its reference VAMP low-passed (about 200 us) |
 | delay_s, delay_l | ramp on cap_cmim from IREF/10 against IREF through rhigh; 5-bit trim of the threshold resistor |
 | logic | synchronisers, polarity latch, window decision, consecutive-period counter, SETTLE, trim mode; 22 flip-flops of sg13g2_stdcell |
 
@@ -67,8 +67,8 @@ THR, TRIM and WTRIM are static. The benches strap them to a rail, and PD and CLK
 | wake-up pattern: on-off keying, 50% duty | 13 | 14 | 15 | kHz |
 | input power at the 50 ohm source, THR = 3 | -40 | | | dBm |
 
-The simulated corners are tt (1.2 V, 27 C, typical devices and passives), slow_cold (ss, 1.08 V,
--20 C, slow rhigh and cap_cmim) and fast_hot (ff, 1.32 V, 85 C, fast rhigh and cap_cmim).
+The simulated corners are tt (1.2 V, 27 C, typical devices and passives), slow_cold (ss devices,
+wcs passives, 1.08 V, -20 C) and fast_hot (ff devices, bcs passives, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
@@ -129,9 +129,9 @@ Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=
 periods. Each point is one chain run on transistors (schematic, logic co-simulated) with the
 detector's estimated noise injected from a fixed seed, so a point is one draw and not an average. A
 triangle marks a run in which WAKE had not risen when the record ended, 4.25 periods after the
-pattern's start: the true wake time is longer, or there is none. The wake time moves in steps of
-the clock and of the COMP edges, so it stays flat down to the level at which the third period is
-missed. No point comes from the model.
+pattern's start: the true wake time is longer, or there is none. As the level falls the wake time
+rises only slowly, because COMP's edges come later on a smaller envelope, until a period is missed.
+No point comes from the model.
 
 ![Accepted band of envelope frequencies at each corner](window.png)
 
@@ -140,18 +140,20 @@ the trim at 1.2 V and 27 C; the lighter ends are the clock's sampling band, insi
 accepted or not depending on the clock phase. The shading shows the specification: accept 13-15 kHz,
 reject at or below 6 kHz and at or above 32 kHz. The markers are one probe period each at 6, 13, 15 and
 32 kHz in the same run (delay cells and reference on transistors, the logic co-simulated, COMP driven
-by the bench). In the runs named below, both edges lie inside their limits at every corner. The window is not centred
-on 14 kHz by design: the long edge is trimmed to the geometric middle of its limits (113 us,
+by the bench). In the runs named with the table, both edges lie inside their limits at every corner. The window is
+not centred on 14 kHz by design: the long edge is trimmed to the geometric middle of its limits (113 us,
 8.85 kHz), and the short edge follows at the fixed ratio of the two capacitors.
 
 ![Listening current against supply and temperature](listen_current.png)
 
-**Listening current** at tt with no RF and the clock running, 150-220 us after PD's release.
+**Listening current** at tt with no RF and the clock running, averaged over ten clocks from 170 us
+after PD's release.
 The curves are the analog core's current with the logic co-simulated: they contain every analog
 block and the kit cells at the logic's boundary, but not the logic's own gates, whose current no
 supply sees in co-simulation. They are measurements of the core, not of the macro. The square is the
 whole macro with the logic on transistors (iq bench), which costs about 37 CPU-minutes a point and
-is measured at 1.2 V and 27 C only; where it is missing, the run named below did not include it. The
+is measured at 1.2 V and 27 C only; where it is missing, the runs named with the table did not
+include it. The
 specification's 12 uA holds at 1.2 V, 27 C and tt; the current follows the reference, which rises
 with temperature.
 
@@ -172,14 +174,15 @@ BIAS_OK in a supply dip resets the logic in the same way and reruns SETTLE.
 | BIAS_OK high to reset release | 2 clocks (7.8 us) | reset synchroniser |
 | reset release to the end of SETTLE | 32 clocks (125 us) | logic |
 | PD low to a settled, quiet chain | at most 300 us (specification) | table: settle time |
-| pattern start to WAKE high, THR = 3 | 3 to 3.5 periods and about 3 clocks | table: wake time |
+| pattern start to WAKE high, THR = 3 | 3 to 3.5 periods plus latency | table: wake time |
 | WAKE high to WAKE low | until PD rises | logic |
 
 The first COMP edge after silence latches the envelope's polarity and restarts both ramps. Each
 later edge of that polarity ends a period. The period counts when the short ramp has fired and the
 long one has not; any other period clears the count, and a silence longer than the long ramp
 returns the logic to wait for a first edge. WAKE therefore rises THR to THR + 0.5 periods after the
-pattern starts, plus about three clocks of synchronisation. A pattern that starts before SETTLE ends
+pattern starts (THR + 0.5 when the first transition is a falling one), plus the chain's delay and
+about three clocks of synchronisation. A pattern that starts before SETTLE ends
 loses its first edges and wakes correspondingly later. WAKE stays high until PD rises, and a new
 wake-up needs a PD pulse and the settle time.
 
@@ -192,15 +195,17 @@ the code, so the short edge follows at the fixed ratio of their capacitors.
    both for one clock, and WAKE shows FIRE_L directly (a kit multiplexer, not a clocked path).
 2. With WTRIM = 0, measure WAKE's low time over several pulses. It is the long ramp plus one clock
    (3.91 us). Repeat with WTRIM = 31.
-3. The long ramp grows linearly with the code. Take the code whose long ramp is 101.3 us, the
-   113 us target of the long edge (the geometric middle of 1/13 kHz and 1/6 kHz) less three clocks
-   of latency: code = round(31 (101.3 us - t0) / (t31 - t0)), held to 0-31.
+3. The long ramp grows linearly with the code. With t0 and t31 the two low times less one clock,
+   take the code whose long ramp is 101.3 us, the 113 us target of the long edge (the geometric
+   middle of 1/13 kHz and 1/6 kHz) less three clocks of latency:
+   code = round(31 (101.3 us - t0) / (t31 - t0)), held to 0-31.
 4. Write the code to WTRIM0-WTRIM4 and take TRIM low.
 
-The trim range is x0.68 to x1.55 of the nominal threshold resistor in steps of at most 4.5%. The
-benches find the code the same way on the reference and delay cells alone, restarting the ramps
-themselves, and the table gives the codes found at the three corners. A code at either end is flagged, because the delay may then lie outside
-the trim range.
+In run C the long ramp at tt spans 68.8 us at code 0 to 159.6 us at code 31, x0.68 to x1.58 of
+its value at the nominal code 11, in steps of 2.9 us (2.9%). The benches find the code the same way
+on the reference and delay cells alone, restarting the ramps themselves, and the table gives the
+codes found at the three corners. A code at either end is flagged, because the delay may then lie
+outside the trim range.
 
 ## Layout
 
@@ -208,9 +213,12 @@ the trim range.
 
 ![bbamp layout](bbamp_layout.png)
 
-The detector with its replica (common-centroid, with dummies) and the amplifier (interdigitated
-input pair, unit capacitors in a common-centroid array) are drawn by a KLayout script. The other
-blocks and the logic's placement are not drawn yet.
+The detector and the amplifier are drawn by a KLayout Python script. In the detector the signal and
+replica devices alternate A B B A between dummies, and their loads are interleaved the same way. In
+the amplifier the input pair's halves alternate A B B A and the feedback capacitors sit in a
+common-centroid array inside a ring of dummies. Each has a sign-off configuration of its own (DRC,
+LVS and a row on the extracted block), and the chain benches simulate their extracted netlists. The bias, comparator and delay cells and the logic
+are not drawn yet.
 
 ## Not yet measured or not met
 
