@@ -133,6 +133,9 @@ module isotol_logic (
         state_next   = rise ? RISING : FALLING;
         restart_next = 1'b1;
         load         = 1'b1;
+      end else begin
+        // no edge: each synchronised FIRE_L restarts the ramps, so they never idle at the rail
+        restart_next = long_done;
       end
     end else if (both | locked_edge) begin
       // both polarities in one clock: envelope faster than the clock, out of window

@@ -51,6 +51,7 @@ module isotol_logic_tb;
   // MONITORS
   int      failures  = 0;
   int      unknowns  = 0;
+  int      unknowns_total = 0;
   bit      watching  = 1'b0;
   bit      woke      = 1'b0;
   realtime wake_time = 0.0;
@@ -61,8 +62,12 @@ module isotol_logic_tb;
     return (^{WAKE, SETTLE, DLY_RST}) === 1'bx;
   endfunction
 
+  // watched from 1 ps: the reset that PD or BIAS_OK holds must define every output at once
   always @(WAKE or SETTLE or DLY_RST)
-    if (watching && outputs_unknown()) unknowns++;
+    if (watching && outputs_unknown()) begin
+      unknowns++;
+      unknowns_total++;
+    end
 
   always @(posedge WAKE)
     if (!TRIM && !woke) begin
@@ -72,18 +77,20 @@ module isotol_logic_tb;
 
   // restart pulses after the release
   int      pulses = 0;
+  realtime pulses_from = 0.0;
+  bit      silence = 1'b0;
   realtime pulse_rise = 0.0, pulse_min = 0.0, pulse_max = 0.0;
   realtime fire_long_rise = 0.0;
-  realtime trim_lag_min = 0.0, trim_lag_max = 0.0;
+  realtime restart_lag_min = 0.0, restart_lag_max = 0.0;
   always @(posedge DLY_RST) begin
     pulse_rise = $realtime;
-    if (TRIM && pulse_rise > release_time) begin
-      if (pulses == 0 || $realtime - fire_long_rise < trim_lag_min) trim_lag_min = $realtime - fire_long_rise;
-      if (pulses == 0 || $realtime - fire_long_rise > trim_lag_max) trim_lag_max = $realtime - fire_long_rise;
+    if ((TRIM || silence) && pulse_rise > pulses_from) begin
+      if (pulses == 0 || $realtime - fire_long_rise < restart_lag_min) restart_lag_min = $realtime - fire_long_rise;
+      if (pulses == 0 || $realtime - fire_long_rise > restart_lag_max) restart_lag_max = $realtime - fire_long_rise;
     end
   end
   always @(negedge DLY_RST)
-    if (pulse_rise > release_time) begin
+    if (pulse_rise > pulses_from) begin
       if (pulses == 0 || $realtime - pulse_rise < pulse_min) pulse_min = $realtime - pulse_rise;
       if (pulses == 0 || $realtime - pulse_rise > pulse_max) pulse_max = $realtime - pulse_rise;
       pulses++;
@@ -152,6 +159,7 @@ module isotol_logic_tb;
     #100;
     PD = 1'b0;
     release_time = $realtime;
+    pulses_from  = release_time;
   endtask
 
   task automatic power_up(input logic [3:0] thr, input bit trim, input string name);
@@ -230,6 +238,7 @@ module isotol_logic_tb;
     #100;
     BIAS_OK = 1'b1;
     release_time = $realtime;
+    pulses_from  = release_time;
     expect_settle(name);
     expect_no_unknowns(name);
   endtask
@@ -252,10 +261,10 @@ module isotol_logic_tb;
   realtime start;
   initial begin
     // power-on with PD low: the bias holds the reset until BIAS_OK
-    #(1.0e3);
+    #0.001;
     watching = 1'b1;
     check(!outputs_unknown() && WAKE === 1'b0 && SETTLE === 1'b1 && DLY_RST === 1'b1,
-          "power-on: outputs defined in reset",
+          "power-on: outputs defined in reset at 1 ps",
           $sformatf("WAKE %b SETTLE %b DLY_RST %b", WAKE, SETTLE, DLY_RST));
     release_bias("power-on");
 
@@ -277,6 +286,8 @@ module isotol_logic_tb;
     power_up(4'd3, 1'b0, "pattern 14 kHz");
     wait_until(release_time + PATTERN_START);
     start = $realtime;
+    pulses_from = start;
+    pulses = 0;
     envelope(14.0e3, 6);
     expect_wake("pattern 14 kHz", start, 3);
     check(pulses == 4 && pulse_min > CLOCK_PERIOD - 1.0 && pulse_max < CLOCK_PERIOD + 1.0,
@@ -343,6 +354,25 @@ module isotol_logic_tb;
     #(280.0e3);
     pattern_after_resting_high("pattern after burst and false edge");
 
+    // R3-6: in silence each synchronised FIRE_L restarts the ramps; the pattern after it still wakes
+    power_up(4'd3, 1'b0, "silence");
+    silence = 1'b1;
+    pulses_from = $realtime;
+    pulses = 0;
+    #(1.2e6);
+    silence = 1'b0;
+    check(pulses >= 9 && pulse_min > CLOCK_PERIOD - 1.0 && pulse_max < CLOCK_PERIOD + 1.0,
+          "silence: DLY_RST restarts the ramps, one clock wide",
+          $sformatf("%0d pulses in 1.2 ms (9 or more expected), %.1f to %.1f ns", pulses, pulse_min, pulse_max));
+    check(restart_lag_min >= 2.0 * CLOCK_PERIOD && restart_lag_max <= 3.0 * CLOCK_PERIOD,
+          "silence: DLY_RST 2 to 3 clocks after FIRE_L",
+          $sformatf("%.2f to %.2f clocks", restart_lag_min / CLOCK_PERIOD, restart_lag_max / CLOCK_PERIOD));
+    check(!woke && WAKE === 1'b0, "silence: never wakes", "");
+    start = $realtime;
+    envelope(14.0e3, 6);
+    expect_wake("silence, then pattern", start, 3);
+    expect_no_unknowns("silence");
+
     // THR = 0 disables WAKE
     reject_envelope("THR 0", 14.0e3, 20, 4'd0);
 
@@ -357,9 +387,9 @@ module isotol_logic_tb;
     check(pulses >= 9 && pulse_min > CLOCK_PERIOD - 1.0 && pulse_max < CLOCK_PERIOD + 1.0,
           "trim: DLY_RST free-runs, one clock wide",
           $sformatf("%0d pulses in 1.2 ms, %.1f to %.1f ns", pulses, pulse_min, pulse_max));
-    check(trim_lag_min >= 2.0 * CLOCK_PERIOD && trim_lag_max <= 3.0 * CLOCK_PERIOD,
+    check(restart_lag_min >= 2.0 * CLOCK_PERIOD && restart_lag_max <= 3.0 * CLOCK_PERIOD,
           "trim: DLY_RST 2 to 3 clocks after FIRE_L",
-          $sformatf("%.2f to %.2f clocks", trim_lag_min / CLOCK_PERIOD, trim_lag_max / CLOCK_PERIOD));
+          $sformatf("%.2f to %.2f clocks", restart_lag_min / CLOCK_PERIOD, restart_lag_max / CLOCK_PERIOD));
     check(wake_lows >= 8 && wake_low_min > LONG_DELAY + CLOCK_PERIOD - 1.0
                          && wake_low_max < LONG_DELAY + CLOCK_PERIOD + 1.0,
           "trim: WAKE low for the long delay plus one clock",
@@ -368,6 +398,9 @@ module isotol_logic_tb;
     #(100.0e3);
     check(!woke && WAKE === 1'b0, "trim: WAKE low once TRIM falls", "");
     expect_no_unknowns("trim");
+
+    check(unknowns_total == 0, "reset test: no X or Z on any output from 1 ps to the end",
+          $sformatf("%0d unknown values", unknowns_total));
 
     if (failures != 0) $fatal(0, "%0d checks missed", failures);
     $finish(0);

@@ -128,3 +128,6 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on their own reproduce it: with reltol = 1e-3 the two toggles changed 14 and 17 times on 9 pulses
   each, with reltol = 1e-4 (and with trtol = 1) once a pulse, as they should. The chain, window, listening
   and power-down runs use reltol = 1e-4 with chgtol = 1e-16 C, about twice the steps of the first run.
+- **The delay ramps idled at the rail in silence** (review of the first landing, R3-6): only TRIM
+  restarted them on FIRE_L, so after a long silence the first delays came early. In SILENT each
+  synchronised FIRE_L now restarts them too; the logic bench's case "silence" counts the restarts.
