@@ -1,13 +1,13 @@
 # Isotol build: leaf netlists from xschem, the logic from Yosys, and the sign-off run
 
 SHELL := /bin/bash
-CELLS := bias envdet bbamp comp delay_cell
+CELLS := bias envdet bbamp comp delay_cell logic_power
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain test signoff clean check-tools
 
-all: netlists logic
+all: netlists logic flow
 
 include rtl/logic.mk
 

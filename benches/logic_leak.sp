@@ -1,9 +1,10 @@
-Isotol logic: supply current in power-down and while listening, on transistors
+Isotol logic and its power switch: supply current in power-down and while listening, on transistors
 .param vdd=1.2
 .param period=3.90625u
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/logic/isotol_logic.spice
+.include ../build/xschem/logic_power.spice
 .option method=gear reltol=1e-4 chgtol=1e-16
 * With the default chgtol, gear stops at a clock edge of the cell netlist ("timestep too small").
 * No .temp: ngspice's default is 27 C, and signoff sets the corner's.
@@ -27,8 +28,9 @@ rpd           pd_source    pd      1k
 cpd           pd           0       20f
 
 * DEVICE UNDER TEST
-* pins: VDD VSS CLK PD BIAS_OK THR0 THR1 THR2 THR3 TRIM COMP FIRE_S FIRE_L WAKE SETTLE DLY_RST
-xdut vdd 0 clock pd hi hi hi 0 0 0 0 0 0 wake settle restart isotol_logic
+* the logic on its own rail behind the switch, as in the macro
+xlogic vdd_logic 0 clock pd hi hi hi 0 0 0 0 0 0 logic_wake logic_settle logic_restart isotol_logic
+xpower vdd 0 pd logic_wake logic_settle logic_restart vdd_logic wake settle restart logic_power
 
 * analog inputs behind the outputs
 cwake    wake    0 5f
@@ -43,6 +45,13 @@ crestart restart 0 5f
 .meas tran i_low     avg i(vsupply) from=50u                to=60u
 .meas tran i_listen  avg i(vsupply) from={60u+36*period} to={60u+44*period}
 .meas tran settle_end find v(settle) at={60u+36*period}
+* the logic's rail: in power-down, and its lowest and mean while listening
+.meas tran rail_pd       avg v(vdd_logic) from=50u to=60u
+.meas tran rail_min      min v(vdd_logic) from={60u+36*period} to={60u+44*period}
+.meas tran rail_mean     avg v(vdd_logic) from={60u+36*period} to={60u+44*period}
+* outputs in power-down and WAKE through PD's release (no glitch)
+.meas tran outputs_pd_max max par('max(max(v(wake), v(settle)), v(restart))') from=5u to=60u
+.meas tran wake_release_max max v(wake) from=60u to=70u
 .meas tran i_pd_clock_running_na param='-i_running*1e9'
 .meas tran i_pd_clock_high_na    param='-i_high*1e9'
 .meas tran i_pd_clock_low_na     param='-i_low*1e9'

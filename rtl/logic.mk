@@ -1,15 +1,16 @@
 # LOGIC
-# Yosys maps the RTL to the kit's standard cells (abc wants TMPDIR); Icarus runs the bench
-# on the RTL and on the gate netlist, both with the kit's cell models (the clock gate is one).
+# Yosys maps the RTL to the kit's standard cells (abc wants TMPDIR); OpenROAD-flow-scripts place
+# and route it (flow/run.sh); Icarus runs the bench on the RTL, the synthesised and the routed
+# netlists, all with the kit's cell models (the clock gate is one).
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_NETLISTS := build/logic/isotol_logic.spice build/logic/isotol_logic.v
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test flow
 
 logic: $(LOGIC_NETLISTS)
 
-$(LOGIC_NETLISTS) &: rtl/isotol_logic.sv rtl/synth.tcl
+$(LOGIC_NETLISTS) &: rtl/isotol_logic.sv rtl/synth.tcl rtl/spice.tcl
 	@mkdir -p build/logic
 	@rm -f $(LOGIC_NETLISTS)
 	@TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/synth.tcl >/dev/null \
@@ -18,10 +19,21 @@ $(LOGIC_NETLISTS) &: rtl/isotol_logic.sv rtl/synth.tcl
 	  test -s $$netlist || { echo "yosys wrote no $$netlist" >&2; exit 1; }; done
 	@grep -E 'Chip area|cells$$|sg13g2_' build/logic/isotol_logic.stat
 
-# each run prints its own "failures = N"; a miss in either fails the target
-logic-test: build/logic/isotol_logic.v rtl/tb/isotol_logic_tb.sv
+# ROUTED LOGIC
+# the listening and power-down benches simulate the routed netlist (spice/isotol.spice)
+FLOW_NETLISTS := build/flow/isotol_logic.v build/flow/isotol_logic.spice
+FLOW_SOURCES := rtl/isotol_logic.sv rtl/spice.tcl $(wildcard flow/*)
+
+flow: $(FLOW_NETLISTS)
+
+$(FLOW_NETLISTS) &: $(FLOW_SOURCES)
+	@rm -f $(FLOW_NETLISTS)
+	flow/run.sh build/flow
+
+# each run prints its own "failures = N"; a miss in any fails the target
+logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv
 	@status=0; \
-	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v; do \
+	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v routed:build/flow/isotol_logic.v; do \
 	  name=$${view%%:*}; view=$${view#*:}; \
 	  echo "# $$name: $$view"; \
 	  iverilog -g2012 -o build/logic/bench_$$name rtl/tb/isotol_logic_tb.sv $$view $(LOGIC_MODELS) \
