@@ -1,4 +1,4 @@
-Isotol listening current: no RF, 256 kHz clock, logic on transistors
+Isotol listening current: no RF, 256 kHz clock, routed logic on transistors
 .param vdd=1.2
 .include ../spice/isotol.spice
 
@@ -32,5 +32,13 @@ tran 100n 222u 0 1u
 meas tran supply avg i(vmeter) from=180u to=219.0625u
 let i_listen_ua = supply * 1e6
 print i_listen_ua
+* the logic's own rail behind its power switch: mean drop and deepest dip at a clock edge
+meas tran supply_v avg v(vdd) from=180u to=219.0625u
+meas tran logic_rail_mean avg v(xchip.vdd_logic) from=180u to=219.0625u
+meas tran logic_rail_min min v(xchip.vdd_logic) from=180u to=219.0625u
+let logic_drop_mv = (supply_v - logic_rail_mean) * 1e3
+print logic_drop_mv
+let logic_dip_mv = (supply_v - logic_rail_min) * 1e3
+print logic_dip_mv
 .endc
 .end

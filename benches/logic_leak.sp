@@ -3,7 +3,7 @@ Isotol logic and its power switch: supply current in power-down and while listen
 .param period=3.90625u
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../build/logic/isotol_logic.spice
+.include ../build/flow/isotol_logic.spice
 .include ../build/xschem/logic_power.spice
 .option method=gear reltol=1e-4 chgtol=1e-16
 * With the default chgtol, gear stops at a clock edge of the cell netlist ("timestep too small").
@@ -49,8 +49,9 @@ crestart restart 0 5f
 .meas tran rail_pd       avg v(vdd_logic) from=50u to=60u
 .meas tran rail_min      min v(vdd_logic) from={60u+36*period} to={60u+44*period}
 .meas tran rail_mean     avg v(vdd_logic) from={60u+36*period} to={60u+44*period}
-* outputs in power-down and WAKE through PD's release (no glitch)
-.meas tran outputs_pd_max max par('max(max(v(wake), v(settle)), v(restart))') from=5u to=60u
+* outputs in power-down (WAKE low, SETTLE and DLY_RST high as in reset), and WAKE through PD's release
+.meas tran wake_pd_max max v(wake) from=5u to=60u
+.meas tran parked_pd_min min par('min(v(settle), v(restart))') from=5u to=60u
 .meas tran wake_release_max max v(wake) from=60u to=70u
 .meas tran i_pd_clock_running_na param='-i_running*1e9'
 .meas tran i_pd_clock_high_na    param='-i_high*1e9'

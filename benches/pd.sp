@@ -1,4 +1,4 @@
-Isotol power-down current: PD high, clock running with the slowest allowed edges, stopped high, stopped low
+Isotol power-down current: PD high, clock running with the slowest allowed edges, stopped high, stopped low; routed logic on transistors
 .param vdd=1.2
 .include ../spice/isotol.spice
 

@@ -42,3 +42,11 @@ logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_l
 	  vvp -n build/logic/bench_$$name || status=1; \
 	done; \
 	exit $$status
+
+# LAYOUT PICTURE
+# the routed logic for the datasheet, scaled from the flow's own image (ImageMagick)
+.PHONY: flow-picture
+flow-picture: build/flow/isotol_logic.v
+	convert build/flow/reports/ihp-sg13g2/isotol_logic/base/final_all.webp.png -resize 40% -colors 32 -strip \
+	  -gravity south -background white -splice 0x18 -font DejaVu-Sans -pointsize 11 \
+	  -annotate +0+3 'isotol_logic routed (make flow); picture by make flow-picture' doc/logic_layout.png

@@ -131,3 +131,19 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **The delay ramps idled at the rail in silence** (review of the first landing, R3-6): only TRIM
   restarted them on FIRE_L, so after a long silence the first delays came early. In SILENT each
   synchronised FIRE_L now restarts them too; the logic bench's case "silence" counts the restarts.
+- **The flow stopped in the clock tree's hold repair** (RSZ-0060, maximum buffer count): the SDC's
+  1 ns clock uncertainty held for hold too, so every shift-register path missed hold by up to
+  0.87 ns. The uncertainty is 1 ns for setup and 0.1 ns for hold; ten hold buffers remain.
+- **The synthesised logic leaked about 750 nA in power-down at fast_hot** (review R3-3, DR7). It sits
+  on its own rail behind a PMOS header opened by PD (xschem/logic_power), with WAKE, SETTLE and
+  DLY_RST held by isolation gates on VDD: 4.6 nA for the logic and its switch in a hand run
+  (benches/logic_leak.sp at fast_hot, synthesised netlist, first 8 um header).
+- **The logic's rail dipped 324 mV at a clock edge** behind that 8 um header (hand run at fast_hot,
+  routed netlist): the edge draws its charge in well under a nanosecond, from the rail's own 2 pF.
+  A 32 um header alone left 199 mV; with a 2 pF cap_cmim reservoir on the rail, 134 mV at the
+  worst edge (the first count of SETTLE), and the mean drop is 0.3 mV.
+- **With SETTLE and DLY_RST held low in power-down, the operating point failed at tt** (pd and iq
+  benches: gmin and source stepping, then the transient operating point, all failed). Low, they left
+  the amplifier's settle switches and the delay cells' ramps without their reset in power-down, so
+  those nodes floated. They are now held high there, as the logic's reset held them before (the
+  logic's OR with PD); WAKE alone is held low. A clamp also holds the unpowered rail at VSS.
