@@ -32,10 +32,14 @@ figures=$(grep -hE '^(slack_|antenna_violations)' "$work"/report_{slow,fast}.log
 echo "$figures"
 
 # ROUTING DRC
-# the detailed router writes one "violation type" block for each marker left
+# the detailed router's last count, and the markers of its report if it counts more
 drc=$reports/5_route_drc.rpt
+route_log=$work/logs/ihp-sg13g2/isotol_logic/base/5_2_route.log
 [ -f "$drc" ] || { echo "no routing DRC report $drc" >&2; exit 1; }
-drc_violations=$(grep -c 'violation type' "$drc" || true)
+drc_violations=$(grep 'DRT-0199' "$route_log" | tail -1 | sed -n 's/.*= *\([0-9][0-9]*\).*/\1/p')
+[ -n "$drc_violations" ] || { echo "no violation count in $route_log" >&2; exit 1; }
+markers=$(grep -c 'violation type' "$drc" || true)
+[ "$markers" -gt "$drc_violations" ] && drc_violations=$markers
 echo "drc_violations = $drc_violations"
 
 awk '/ = / { value[$1] = $3 }

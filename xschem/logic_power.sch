@@ -179,3 +179,5 @@ C {ipin.sym} 540 -100 0 0 {name=p8 lab=LOGIC_DLY_RST}
 C {opin.sym} 880 -130 0 0 {name=p9 lab=DLY_RST}
 C {lab_pin.sym} 680 -200 0 0 {name=l8 lab=PD}
 C {lab_pin.sym} 680 20 0 0 {name=l9 lab=PD}
+T {NOR} 230 80 0 0 0.2 0.2 {}
+T {NOR} 630 80 0 0 0.2 0.2 {}
