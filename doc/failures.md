@@ -147,3 +147,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the amplifier's settle switches and the delay cells' ramps without their reset in power-down, so
   those nodes floated. They are now held high there, as the logic's reset held them before (the
   logic's OR with PD); WAKE alone is held low. A clamp also holds the unpowered rail at VSS.
+- **The listening run stopped with "timestep too small" at 24.4 us** (iq at tt, 1.1 ns into a rising
+  CLK edge, node PD named), with the routed netlist behind the switch; the same deck with the routed
+  netlist on VDD, or with the synthesised netlist behind the switch, passed that edge, and a 0.25 us
+  step limit changed nothing. The routed netlist had a port buffer on PD, whose output rested on the
+  rail at the clock gate, the kind of node at which ngspice's Newton solution fails (above). The flow
+  now leaves the ports unbuffered (flow/config.mk).
