@@ -7,10 +7,7 @@ E {}
 N -800 -300 900 -300 {lab=VDD}
 N -800 150 900 150 {lab=VSS}
 N -760 -200 -700 -200 {lab=PD}
-N -700 -200 -660 -200 {lab=PD}
-N -700 -200 -700 -40 {lab=PD}
-N -700 -40 -700 110 {lab=PD}
-N -700 -40 -660 -40 {lab=PD}
+N -700 -200 -700 110 {lab=PD}
 N -700 110 -500 110 {lab=PD}
 N -500 -200 -500 -60 {lab=PD}
 N -500 -60 -500 110 {lab=PD}
@@ -28,6 +25,18 @@ N -430 -200 -430 -300 {lab=VDD}
 N -460 -170 -460 -130 {lab=PD_N}
 N -460 -130 -460 -90 {lab=PD_N}
 N -460 -130 -400 -130 {lab=PD_N}
+N -400 -130 -360 -130 {lab=PD_N}
+N -360 -200 -360 -130 {lab=PD_N}
+N -360 -130 -360 -60 {lab=PD_N}
+N -320 -230 -320 -300 {lab=VDD}
+N -320 -200 -290 -200 {lab=VDD}
+N -290 -200 -290 -300 {lab=VDD}
+N -320 -170 -320 -130 {lab=PD_B}
+N -320 -130 -320 -90 {lab=PD_B}
+N -320 -130 -280 -130 {lab=PD_B}
+N -320 -30 -320 150 {lab=VSS}
+N -320 -60 -290 -60 {lab=VSS}
+N -290 -60 -290 150 {lab=VSS}
 N -460 -30 -460 150 {lab=VSS}
 N -460 -60 -430 -60 {lab=VSS}
 N -430 -60 -430 150 {lab=VSS}
@@ -69,14 +78,21 @@ C {opin.sym} -620 -110 0 0 {name=p10 lab=VDD_LOGIC}
 C {lab_pin.sym} -400 -130 0 1 {name=l1 lab=PD_N}
 T {POWER SWITCH} -760 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 -200 0 0 {name=M1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {header, opened by PD} -700 -360 0 0 0.2 0.2 {}
+T {header, opened by PD through two inverters} -700 -360 0 0 0.2 0.2 {}
 T {0.5u: 12x less leakage than 0.13u} -700 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 -40 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {rail clamp: the unpowered} -800 180 0 0 0.2 0.2 {}
 T {logic rests at VSS, not floating} -800 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -340 -40 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -340 -70 0 1 {name=l2 lab=VDD_LOGIC}
-N -340 -10 -340 150 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -760 60 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -760 30 0 0 {name=l2 lab=VDD_LOGIC}
+N -760 90 -760 150 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -200 0 0 {name=M24 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -60 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -130 0 1 {name=l3 lab=PD_B}
+C {lab_pin.sym} -660 -200 0 0 {name=l11 lab=PD_B}
+C {lab_pin.sym} -660 -40 0 0 {name=l12 lab=PD_B}
+T {header driver: the host's PD pin} -400 60 0 0 0.2 0.2 {}
+T {carries no header gate} -400 80 0 0 0.2 0.2 {}
 N 320 -230 320 -300 {lab=VDD}
 N 320 -200 350 -200 {lab=VDD}
 N 350 -200 350 -300 {lab=VDD}
@@ -137,9 +153,9 @@ N 580 -100 580 20 {lab=LOGIC_DLY_RST}
 N 820 -170 820 -130 {lab=DLY_RST}
 N 820 -130 820 -90 {lab=DLY_RST}
 N 820 -130 880 -130 {lab=DLY_RST}
-T {2 pF rail reservoir:} -380 20 0 0 0.2 0.2 {}
-T {clock edges draw faster} -380 40 0 0 0.2 0.2 {}
-T {than the header} -380 60 0 0 0.2 0.2 {}
+T {2 pF rail reservoir:} -1000 40 0 0 0.2 0.2 {}
+T {clock edges draw faster} -1000 60 0 0 0.2 0.2 {}
+T {than the header} -1000 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -200 0 0 {name=M2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -60 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {power-down inverter} -540 118 0 0 0.2 0.2 {}
