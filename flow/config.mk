@@ -25,9 +25,7 @@ export MAKE_TRACKS   = $(ISOTOL_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ISOTOL_ROOT)/flow/fastroute.tcl
 
 # PORTS
-# No port buffers: the ports meet the analog blocks and the isolation gates a few microns away,
-# and PD reaches the clock gate as its pin, not through a buffer whose output rests on a rail
-# (the node kind at which ngspice's Newton solution fails at clock edges: doc/failures.md).
+# no port buffers: the ports meet the analog blocks and the isolation gates a few microns away
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE

@@ -147,9 +147,13 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the amplifier's settle switches and the delay cells' ramps without their reset in power-down, so
   those nodes floated. They are now held high there, as the logic's reset held them before (the
   logic's OR with PD); WAKE alone is held low. A clamp also holds the unpowered rail at VSS.
-- **The listening run stopped with "timestep too small" at 24.4 us** (iq at tt, 1.1 ns into a rising
-  CLK edge, node PD named), with the routed netlist behind the switch; the same deck with the routed
-  netlist on VDD, or with the synthesised netlist behind the switch, passed that edge, and a 0.25 us
-  step limit changed nothing. The routed netlist had a port buffer on PD, whose output rested on the
-  rail at the clock gate, the kind of node at which ngspice's Newton solution fails (above). The flow
-  now leaves the ports unbuffered (flow/config.mk).
+- **The listening run stops with "timestep too small" once the logic sits behind its switch; not
+  fixed.** The iq deck at tt stops at a CLK edge or at PD's release, ngspice naming node PD, in every
+  attempt (signoff sim, iq at tt, this branch): routed netlist with port buffers, 24.4 us (also with a
+  0.25 us step limit); without port buffers, 22.5 us; header driven through two inverters, 22.5 us;
+  with KLU, 22.5 us; with 1 pF on the PD pin, 18.6 us; with 20 ns CLK edges, 36.1 us; with a MOS
+  gate-oxide reservoir instead of the cap_cmim one, 10.0 us (PD's release). The same deck with the
+  synthesised netlist behind the switch ran to 122 us, and with the routed netlist on VDD (no switch)
+  it passed the early edges. The failing edges are those with the deepest rail dip (the first counts
+  after the reset). Like the chain's stop above, the cause is not found; the listening row is open
+  (signoff/pending). The flow leaves the ports unbuffered all the same (13 fewer cells).
