@@ -1,13 +1,13 @@
 # Isotol build: leaf netlists from xschem, the logic from Yosys, and the sign-off run
 
 SHELL := /bin/bash
-CELLS := bias envdet bbamp comp delay_cell
+CELLS := bias envdet bbamp comp delay_cell logic_power
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists chain chain-transistors test signoff clean check-tools record model-parameters
 
-all: netlists logic cosim layout extracted
+all: netlists logic flow cosim layout extracted
 
 include rtl/logic.mk
 include layout/layout.mk

@@ -6,8 +6,10 @@
 .subckt isotol VDD VSS PD RFIN CLK THR0 THR1 THR2 THR3 TRIM WTRIM0 WTRIM1 WTRIM2 WTRIM3 WTRIM4 WAKE
 xcore VDD VSS PD RFIN SETTLE DLY_RST WTRIM0 WTRIM1 WTRIM2 WTRIM3 WTRIM4 COMP FIRE_S FIRE_L BIAS_OK
 + isotol_core
-xlogic VDD VSS CLK PD BIAS_OK THR0 THR1 THR2 THR3 TRIM COMP FIRE_S FIRE_L WAKE SETTLE DLY_RST
-+ isotol_logic_cosim
+* the logic on its own rail, off in power-down; WAKE is held low there, SETTLE and DLY_RST high
+xlogic VDD_LOGIC VSS CLK PD BIAS_OK THR0 THR1 THR2 THR3 TRIM COMP FIRE_S FIRE_L LOGIC_WAKE LOGIC_SETTLE
++ LOGIC_DLY_RST isotol_logic_cosim
+xpower VDD VSS PD LOGIC_WAKE LOGIC_SETTLE LOGIC_DLY_RST VDD_LOGIC WAKE SETTLE DLY_RST logic_power
 .ends isotol
 
 .subckt isotol_logic_cosim VDD VSS CLK PD BIAS_OK THR0 THR1 THR2 THR3 TRIM COMP FIRE_S FIRE_L

@@ -284,3 +284,32 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   current within 2% of its target in two or three runs: 157 s user, 2:43 wall with -j 1. VREP - VDET
   at 8 uA, extracted detector, before and after: 85.1 and 84.8 mV at tt, 111.7 and 110.5 at slow_cold,
   42.2 and 41.4 at fast_hot. The step-loss figure (56 and 223 nA) is no longer computed.
+- **The delay ramps idled at the rail in silence** (review of the first landing, R3-6): only TRIM
+  restarted them on FIRE_L, so after a long silence the first delays came early. In SILENT each
+  synchronised FIRE_L now restarts them too; the logic bench's case "silence" counts the restarts.
+- **The flow stopped in the clock tree's hold repair** (RSZ-0060, maximum buffer count): the SDC's
+  1 ns clock uncertainty held for hold too, so every shift-register path missed hold by up to
+  0.87 ns. The uncertainty is 1 ns for setup and 0.1 ns for hold; ten hold buffers remain.
+- **The synthesised logic leaked about 750 nA in power-down at fast_hot** (review R3-3, DR7). It sits
+  on its own rail behind a PMOS header opened by PD (xschem/logic_power), with WAKE, SETTLE and
+  DLY_RST held by isolation gates on VDD: 4.6 nA for the logic and its switch in a hand run
+  (benches/logic_leak.sp at fast_hot, synthesised netlist, first 8 um header).
+- **The logic's rail dipped 324 mV at a clock edge** behind that 8 um header (hand run at fast_hot,
+  routed netlist): the edge draws its charge in well under a nanosecond, from the rail's own 2 pF.
+  A 32 um header alone left 199 mV; with a 2 pF cap_cmim reservoir on the rail, 134 mV at the
+  worst edge (the first count of SETTLE), and the mean drop is 0.3 mV.
+- **With SETTLE and DLY_RST held low in power-down, the operating point failed at tt** (pd and iq
+  benches: gmin and source stepping, then the transient operating point, all failed). Low, they left
+  the amplifier's settle switches and the delay cells' ramps without their reset in power-down, so
+  those nodes floated. They are now held high there, as the logic's reset held them before (the
+  logic's OR with PD); WAKE alone is held low. A clamp also holds the unpowered rail at VSS.
+- **The listening run stops with "timestep too small" once the logic sits behind its switch; not
+  fixed.** The iq deck at tt stops at a CLK edge or at PD's release, ngspice naming node PD, in every
+  attempt (signoff sim, iq at tt, this branch): routed netlist with port buffers, 24.4 us (also with a
+  0.25 us step limit); without port buffers, 22.5 us; header driven through two inverters, 22.5 us;
+  with KLU, 22.5 us; with 1 pF on the PD pin, 18.6 us; with 20 ns CLK edges, 36.1 us; with a MOS
+  gate-oxide reservoir instead of the cap_cmim one, 10.0 us (PD's release). The same deck with the
+  synthesised netlist behind the switch ran to 122 us, and with the routed netlist on VDD (no switch)
+  it passed the early edges. The failing edges are those with the deepest rail dip (the first counts
+  after the reset). Like the chain's stop above, the cause is not found; the listening row is open
+  (signoff/pending). The flow leaves the ports unbuffered all the same (13 fewer cells).
