@@ -110,10 +110,14 @@ def settle(setting, report=print):
     report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")
     data = waves(setting.folder / "settle_chain.txt")
     time, level = data["time"], setting.vdd / 2
+    # SETTLE is held high in power-down and dips for a few nanoseconds while the logic's rail comes up
+    # at PD's release; its end is its last fall
     falls = crossings(time, data["v(xchip.settle)"], level, "fall")
     if falls.size == 0:
         raise BenchError("settle: SETTLE never fell")
-    settle_end = falls[0]
+    settle_end = falls[-1]
+    if np.interp(time[-1], time, data["v(xchip.settle)"]) > level:
+        raise BenchError("settle: SETTLE is high at the end of the record")
     comp_quiet = last_edge(time, data["v(xchip.comp)"], level, macro.RELEASE)
     # VAMP carries the injected noise, which wanders its 20 us running mean by about 1 mV once it has
     # settled: the running mean is judged against its mean over the last 100 us, with the 1 mV of the

@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s(?:at|from|with|targ|trig)\b)")
-# A failed operating point falls back to a transient one, which can leave the reference off or a
-# latch undecided: that run is wrong, not merely slow.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Transient op started|"
                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+# A failed operating point falls back to a transient one, which can leave the detector without its
+# bias: the calibration and noise decks, which rest on that operating point, refuse it.
+FALLBACK = re.compile(r"Transient op started")
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 
 
@@ -72,7 +72,7 @@ def problems(text):
     return errors + [f"measure {name} failed" for name in failed]
 
 
-def run(setting, name, body, wanted=(), limit_steps=None):
+def run(setting, name, body, wanted=(), limit_steps=None, operating_point=False):
     """Run one deck in the bench's folder; return its printed values. Anything wrong raises BenchError."""
     deck = setting.folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setting.corner}\n{body}\n.end\n")
@@ -81,6 +81,8 @@ def run(setting, name, body, wanted=(), limit_steps=None):
     log = done.stdout + done.stderr
     (setting.folder / f"{name}.log").write_text(log)
     found = problems(log)
+    if operating_point and FALLBACK.search(log):
+        found.append("the operating point failed and fell back to a transient one")
     if done.returncode != 0 and not found:
         found = [f"ngspice exit code {done.returncode}"]
     if found:

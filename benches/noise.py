@@ -25,7 +25,7 @@ def detector_noise(setting, name="noise"):
         "alter iprobe acmag=1", "alter vsource acmag=0",
         "ac dec 40 100 1meg", "let impedance = mag(v(vdet) - v(vrep))", "wrdata probe_impedance.txt impedance",
         "echo noise_done = 1", ".endc"])
-    run(setting, name, deck, wanted=("noise_done",))
+    run(setting, name, deck, wanted=("noise_done",), operating_point=True)
     density = waves(setting.folder / "noise_density.txt")
     impedance = waves(setting.folder / "probe_impedance.txt")
     return density["frequency"], density["onoise_spectrum"], impedance["frequency"], impedance["impedance"]

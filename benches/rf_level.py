@@ -98,7 +98,7 @@ def rf_current(setting, pin_dbm, netlist=None, name="rf", lengths=(130, 260, 520
         windows = [("rest", 0.2e-9, 1e-9), ("early", stop - 2 * count * period, stop - count * period), ("late", stop - count * period, stop)]
         # a 3 ps step keeps the averages within 0.5% of a 2 ps run; 5 ps reads 3% low
         deck = _detector_deck(setting, netlist or setting.netlist, source, stop, windows, "3p")
-        found = run(setting, name, deck, wanted=("rest", "early", "late"))
+        found = run(setting, name, deck, wanted=("rest", "early", "late"), operating_point=True)
         early, late = found["early"] - found["rest"], found["late"] - found["rest"]
         if late == 0:
             raise BenchError(f"{name} at {setting.corner}: no rectified current at {pin_dbm} dBm")
@@ -120,7 +120,7 @@ def carrier_current(setting, amplitude, name="carrier"):
     source = [f"vsource source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER_HZ:g} {start:g})",
               f"rsource source match_1 {resistance:.6g}", f"lsource match_1 rfin {inductance:.6g}"]
     deck = _detector_deck(setting, setting.netlist, source, start + period, windows, "1n")
-    found = run(setting, name, deck, wanted=("rest", "driven"))
+    found = run(setting, name, deck, wanted=("rest", "driven"), operating_point=True)
     return abs(found["driven"] - found["rest"])
 
 
