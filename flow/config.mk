@@ -1,10 +1,8 @@
-# The logic through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2, sg13g2_stdcell).
-# ISOTOL_ROOT is the project's root; flow/run.sh sets it.
-
 export DESIGN_NAME     = isotol_logic
 export DESIGN_NICKNAME = isotol_logic
 export PLATFORM        = ihp-sg13g2
 
+# ISOTOL_ROOT: the project's root, from flow/run.sh
 export VERILOG_FILES      = $(ISOTOL_ROOT)/rtl/isotol_logic.sv
 export SDC_FILE           = $(ISOTOL_ROOT)/flow/isotol_logic.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -1,6 +1,5 @@
-# Worst setup and hold slack of the routed logic at one Liberty corner ($CORNER: slow or fast),
-# with the committed SDC (5% derate) and the extracted parasitics; antenna violations.
 set results $::env(RESULTS_DIR)
+# one Liberty corner a session, with the committed SDC and the extracted parasitics
 set corner  $::env(CORNER)
 set library [dict get [dict create \
   slow sg13g2_stdcell_slow_1p08V_125C.lib \

@@ -1,11 +1,7 @@
 #!/usr/bin/env bash
-# The logic through the stock OpenROAD-flow-scripts in WORK (the first argument; else
-# $SIGNOFF_DIR/flow in a sign-off run, else build/flow): prints the worst
-# setup and hold slack at the slow and fast corners (slack_ns) and the routing DRC and antenna
-# violations (violations), copies the routed netlist to WORK/isotol_logic.v and writes it to SPICE
-# as WORK/isotol_logic.spice. Exits non-zero when any step fails.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+# the first argument, else $SIGNOFF_DIR/flow in a sign-off run, else build/flow
 work=${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}}
 work=$(mkdir -p "${work:-$root/build/flow}" && cd "${work:-$root/build/flow}" && pwd)
 results=$work/results/ihp-sg13g2/isotol_logic/base
@@ -23,6 +19,7 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
 fi
 
 # SLACK AND ANTENNAS
+# slack_ns: worst setup and hold at both corners; violations: routing DRC and antennas
 for corner in slow fast; do
   CORNER=$corner openroad -exit -no_init -threads 1 "$root/flow/report.tcl" >"$work/report_$corner.log" 2>&1 \
     || { tail -5 "$work/report_$corner.log" >&2; exit 1; }

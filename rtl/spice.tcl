@@ -1,5 +1,3 @@
-# Writes a gate netlist of isotol_logic ($netlist_in, Verilog) as a SPICE subcircuit ($spice_out)
-# of the kit's standard cells, pins in the macro's fixed order; $work holds the intermediate files.
 set stdcell $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set models  $stdcell/spice/sg13g2_stdcell.spice
 set pins    {CLK PD BIAS_OK THR0 THR1 THR2 THR3 TRIM COMP FIRE_S FIRE_L WAKE SETTLE DLY_RST}
@@ -24,6 +22,7 @@ puts -nonewline $file $stubs
 close $file
 yosys design -reset
 yosys read_verilog -lib $work/kit_ports.v
+# the caller sets netlist_in (Verilog), spice_out and work (intermediate files)
 yosys read_verilog $netlist_in
 yosys hierarchy -check -top isotol_logic
 yosys write_spice -pos VDD -neg VSS $work/isotol_logic.cells.spice
