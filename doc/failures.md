@@ -153,7 +153,8 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   0.25 us step limit); without port buffers, 22.5 us; header driven through two inverters, 22.5 us;
   with KLU, 22.5 us; with 1 pF on the PD pin, 18.6 us; with 20 ns CLK edges, 36.1 us; with a MOS
   gate-oxide reservoir instead of the cap_cmim one, 10.0 us (PD's release). The same deck with the
-  synthesised netlist behind the switch ran to 122 us, and with the routed netlist on VDD (no switch)
-  it passed the early edges. The failing edges are those with the deepest rail dip (the first counts
-  after the reset). Like the chain's stop above, the cause is not found; the listening row is open
-  (signoff/pending). The flow leaves the ports unbuffered all the same (13 fewer cells).
+  synthesised netlist behind the switch stopped at 122 us, and with the routed netlist on VDD (no
+  switch) at 133.8 us, so the switch is not the cause alone. The early stops fall on the edges with
+  the deepest rail dip (the first counts after the reset). Like the chain's stop above, the cause is
+  not found; the listening row is open (signoff/pending). The flow leaves the ports unbuffered all
+  the same (13 fewer cells).
