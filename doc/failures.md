@@ -314,3 +314,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the deepest rail dip (the first counts after the reset). Like the chain's stop above, the cause is
   not found; the listening row is open (signoff/pending). The flow leaves the ports unbuffered all
   the same (13 fewer cells).
+- **SETTLE and DLY_RST dip for a few nanoseconds at PD's release.** The power switch's isolation
+  gates hold them high in power-down and pass the logic's outputs as soon as PD falls, while the
+  logic's rail is still coming up and its outputs are low. The settle bench read SETTLE's end at
+  3.4 ns (co-simulated chain at tt); it now takes SETTLE's last fall. The dip itself is not fixed:
+  it opens the amplifier's settle switches and releases the ramps for that time, which the
+  chain's settle rows absorb.
