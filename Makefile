@@ -51,6 +51,34 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@" >&2; rm -f $@; exit 1; }
 
+# SCHEMATIC PLOTS
+# xschem writes SVG without a display; ImageMagick draws it once each layer class of the SVG is
+# written out as an inline style, as its own renderer ignores the style sheet.
+SCHEMATIC_PLOTS := comp
+SCHEMATIC_AREA_comp := 3200 740 -1200 -460 3000 500
+.PHONY: schematic-plots
+schematic-plots: $(SCHEMATIC_PLOTS:%=doc/%_schematic.png)
+
+define INLINE_SVG_STYLES
+import re, sys
+text = open(sys.argv[1]).read()
+styles = {k: " ".join(v.split()) for k, v in re.findall(r"\.(l\d+)\{([^}]*)\}", text)}
+text = re.sub(r"<style.*?</style>", "", text, flags=re.S)
+text = re.sub(r'class="(l\d+)"( style="([^"]*)")?',
+              lambda m: 'style="%s %s"' % (styles[m.group(1)], m.group(3) or ""), text)
+text = text.replace("<text ", '<text font-family="DejaVu Sans" ')
+open(sys.argv[1], "w").write(text)
+endef
+export INLINE_SVG_STYLES
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p build/plots $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem print svg $(CURDIR)/build/plots/$*.svg $(SCHEMATIC_AREA_$*); exit' $< \
+	  >build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+	python3 -c "$$INLINE_SVG_STYLES" build/plots/$*.svg
+	convert -background white build/plots/$*.svg -flatten -colors 64 PNG8:$@
+
 clean:
 	rm -rf build
 
