@@ -54,8 +54,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # SCHEMATIC PLOTS
 # xschem writes SVG without a display; ImageMagick draws it once each layer class of the SVG is
 # written out as an inline style, as its own renderer ignores the style sheet.
-SCHEMATIC_PLOTS := comp
-SCHEMATIC_AREA_comp := 3200 740 -1200 -460 3000 500
+SCHEMATIC_PLOTS := comp logic_power
+SCHEMATIC_VIEW_comp := 3200 740 -1200 -460 3000 500
+SCHEMATIC_VIEW_logic_power := 2500 680 -1200 -500 2020 320
 .PHONY: schematic-plots
 schematic-plots: $(SCHEMATIC_PLOTS:%=doc/%_schematic.png)
 
@@ -74,7 +75,7 @@ export INLINE_SVG_STYLES
 doc/%_schematic.png: xschem/%.sch
 	@mkdir -p build/plots $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
-	  --command 'xschem print svg $(CURDIR)/build/plots/$*.svg $(SCHEMATIC_AREA_$*); exit' $< \
+	  --command 'xschem print svg $(CURDIR)/build/plots/$*.svg $(SCHEMATIC_VIEW_$*); exit' $< \
 	  >build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
 	python3 -c "$$INLINE_SVG_STYLES" build/plots/$*.svg
 	convert -background white build/plots/$*.svg -flatten -colors 64 PNG8:$@
