@@ -79,7 +79,8 @@ doc/%_schematic.png: xschem/%.sch
 	  --command 'xschem print svg $(CURDIR)/build/plots/$*.svg $(SCHEMATIC_VIEW_$*); exit' $< \
 	  >build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
 	python3 -c "$$INLINE_SVG_STYLES" build/plots/$*.svg
-	convert -background white build/plots/$*.svg -flatten -colors 64 PNG8:$@
+	convert -background white build/plots/$*.svg -flatten -colors 64 -strip \
+	  -define png:exclude-chunks=date,time PNG8:$@
 
 clean:
 	rm -rf build
