@@ -60,10 +60,13 @@ def netlist(setting, view=None):
     logic = setting.root / COSIM_LOGIC
     if not logic.exists():
         raise BenchError(f"no {logic}: run make logic")
+    # ngspice lowercases the model's strings, so the gate netlist is copied into the run's folder
+    # (ngspice's working folder) under a lowercase name and named without a path
+    shutil.copyfile(logic, setting.folder / "logic_gates.vvp")
     half = setting.vdd / 2
     return "\n".join(lines + [
         f'.include "{setting.root}/spice/isotol_cosim.spice"',
-        f'.model logic_gates d_cosim simulation="ivlng" sim_args=["{logic}"] lib_args=["{libvvp()}"]',
+        f'.model logic_gates d_cosim simulation="ivlng" sim_args=["logic_gates.vvp"] lib_args=["{libvvp()}"]',
         f".model logic_in adc_bridge(in_low={half:g} in_high={half:g})",
         f".model logic_out dac_bridge(out_low=0 out_high={setting.vdd:g} t_rise=100p t_fall=100p)"])
 
