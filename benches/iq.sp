@@ -3,7 +3,7 @@ Isotol listening current: no RF, 256 kHz clock, routed logic on transistors
 .include ../spice/isotol.spice
 
 * SUPPLY AND PINS
-* the host drives PD and CLK 10 mV inside the rails (benches/macro.py, PIN_OFFSET); straps are wires
+* the host drives PD and CLK 10 mV inside the rails; straps are wires
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_macro 0
 vpd_source pd_source 0 pwl(0 {vdd-0.01} 10u {vdd-0.01} 10.005u 0.01)

@@ -3,13 +3,14 @@ Isotol power-down current: PD high, clock running with the slowest allowed edges
 .include ../spice/isotol.spice
 
 * SUPPLY AND PINS
-* the host drives PD and CLK 10 mV inside the rails (benches/macro.py, PIN_OFFSET); straps are wires
-vsupply vdd 0 {vdd}
-vpd_source pd_source 0 {vdd-0.01}
+* the host drives PD and CLK 10 mV inside the rails; straps are wires
+* powered up from zero (uic): at slow_cold the operating point of the whole macro fails
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
+vpd_source pd_source 0 pwl(0 0 0.5u {vdd-0.01})
 rpd pd_source pd 1k
 vclk_source clk_source 0 pulse(0.01 {vdd-0.01} 0.977u 50n 50n 1.903u 3.90625u)
 rclk clk_source clk 1k
-vclk_high_source clk_high_source 0 {vdd-0.01}
+vclk_high_source clk_high_source 0 pwl(0 0 0.5u {vdd-0.01})
 rhigh_clk clk_high_source clk_high 1k
 vclk_low_source clk_low_source 0 0.01
 rlow_clk clk_low_source clk_low 1k
@@ -39,7 +40,7 @@ cwake_low wake_low 0 2p
 .control
 option method=gear reltol=1e-4 chgtol=1e-16
 * ten whole clock periods after 30 us of settling
-tran 100n 70u 0 1u
+tran 100n 70u 0 1u uic
 meas tran running avg i(vmeter_running) from=30.9375u to=70u
 meas tran high avg i(vmeter_high) from=30.9375u to=70u
 meas tran low avg i(vmeter_low) from=30.9375u to=70u

@@ -19,12 +19,19 @@ window edge is a fixed multiple of R*C, independent of mobility and supply.
 | block | file | what it is |
 |---|---|---|
 | bias | xschem/bias.sch | weak-inversion beta multiplier, 100 nA at tt, continuous start-up, BIAS_OK with brown-out detection |
-| envdet | xschem/envdet.sch | subthreshold common-source square-law detector with a matched replica, two poles, a limiter |
-| bbamp | xschem/bbamp.sch | capacitive-feedback two-stage Miller amplifier, gain 5, fast settle |
-| comp | xschem/comp.sch | continuous-time comparator with hysteresis against VAMP low-passed (200 us) |
+| envdet | xschem/envdet.sch, layout/draw.py | subthreshold common-source square-law detector with a matched replica, two poles, a clamp amplifier on the limiter, a PD switch on its loads; drawn |
+| bbamp | xschem/bbamp.sch, layout/draw.py | capacitive-feedback two-stage Miller amplifier, gain 5, fast settle; drawn |
+| comp | xschem/comp.sch | continuous-time comparator with hysteresis against VAMP low-passed (200 us), four-stage output buffer |
 | delay_cell | xschem/delay_cell.sch | ramp on cap_cmim from IREF/10 against IREF through rhigh, 5-bit trim of the threshold |
-| isotol_logic | rtl/isotol_logic.sv | synchronisers, polarity latch, window decision, consecutive counter, SETTLE, trim mode |
+| logic_power | xschem/logic_power.sch | the logic's supply switch, WAKE held low and SETTLE, DLY_RST high in power-down |
+| isotol_logic | rtl/isotol_logic.sv, flow/ | synchronisers, polarity latch, window decision, consecutive counter, SETTLE, trim mode; through OpenROAD |
 | isotol_core, isotol | spice/ | the levels above, in SPICE |
+| model | model/isotol_model.sv | real-number model of the chain around the same RTL (doc/model.md) |
+
+The datasheet is doc/datasheet.md. The comparator, the logic's switch and the delay cell were
+redrawn with wires from their earlier grid schematics by the placement scripts in xschem/draw/
+(run once, reading the grid versions extracted from the history into build/gen/); the schematics
+are the sources and are edited in xschem. bias, envdet and bbamp are still grids of devices.
 
 ## Results
 
