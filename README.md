@@ -35,76 +35,90 @@ are the sources and are edited in xschem. bias, envdet and bbamp are still grids
 
 ## Results
 
-Figures from the sign-off run of commit 7ddd5e2 on a clean clone (`bash .ci/run`, 8 cores, 2026-12-21;
-the records of the pd, iq and settle benches were shortened after it),
-all on the schematics (no layout is extracted yet); "not measured" rows are on signoff/pending with
-their reasons. The model column is empty: the real-number model is not built yet.
+Figures of this release (commit named in each run's folder, 2026-12-21), all schematic except the
+detector and the amplifier, whose extracted layouts are simulated; chain rows with the logic
+co-simulated (d_cosim), the listening and power-down rows with the routed logic on transistors.
+The chain rows (settle, wake, window, reject) come from `signoff sim signoff/isotol.toml settle wake
+window reject -j 8` on a clean clone of the final commit; the other rows from the sign-off run
+(`bash .ci/run`) of the same clone's parent commit, whose chain benches failed on a path that
+ngspice lowercased (fixed since, doc/failures.md). Rows not met, and parts not built, are on
+signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives min, typical and max
+over the corners and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| listen_current (uA) | <= 12 | 7.72 | - | - | iq |
-| powerdown_current (nA) | <= 300 | 18.2 | 1.04 | **878** (pending) | pd |
-| settle_time (us) | <= 300 | 137.5 | no figure (pending) | 133.6 | settle |
-| wake_time (periods) | <= 4 | 3.19 | no figure (pending) | 3.19 | wake |
-| function_typical (periods) | <= 4 | 3.19 | - | - | wake |
-| sensitivity_46dbm, stretch (periods) | <= 4 | 3.25 | - | - | wake |
-| window_low_edge (kHz) | 6 to 13 | 8.57-9.19 | no figure (pending) | no figure (pending) | window |
-| window_high_edge (kHz) | 15 to 32 | 19.75-23.36 | no figure (pending) | no figure (pending) | window |
-| quiet_typical, quiet (wakes) | 0 | not measured (pending) | not measured | not measured | reject |
-| comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.035 | 0.039 | 0.034 | comp |
-| amp_stability (deg, smaller state, worst sample) | >= 45 | 76.1 | 86.2 | 63.4 | amp |
-| bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup |
-| logic_bench (failures) | 0 | 0 (RTL and gates) | - | - | logic (Icarus) |
-| model_agreement (dB) | <= 1.5 | not built (pending) | - | - | model |
+@@TABLE@@
 
-Other figures of the same run (schematic): rectified detector current at -40 dBm and 5.8 GHz 223 nA
-at tt (298 nA with the quasi-static model), 204 nA at slow_cold, 234 nA at fast_hot, reached by a
-2 MHz carrier of 409, 254 and 748 mV at RFIN in six runs each; trim codes 11, 2 and 28 (tt,
-slow_cold, fast_hot); injected detector noise 202, 174 and 218 uV rms (0.5-60 kHz, from .noise);
-comparator hysteresis 22.1, 19.4 and 22.5 mV (mean of 30 samples); reference current 100, 56 and
-193 nA, BIAS_OK 3.5, 7.5 and 2.0 us after PD's release; amplifier gain 14.1 dB, high-pass corner
-1.04 kHz and 1.88 uA at tt.
+Settle and wake with the logic on transistors (`make chain-transistors`, commit 9462fbd, before the
+layouts were in the chain): settle 137.5 us at tt (2422 s of one thread); the wake run did not end
+within its 85-minute cap on a machine running seven other simulations. At slow_cold the wake run
+with the routed logic on transistors stopped at 26.4 us with "timestep too small" at node PD
+(commit eb82d90): signoff/pending, chain_transistors.
 
 ## Use
 
 Two commands do all the set-up. The main job builds everything from source (xschem netlists, Yosys
-synthesis of the logic) and runs the whole chain on schematics at typical, printing the wake time in
-pattern periods (about 80 minutes on one thread):
+synthesis and the OpenROAD flow of the logic, the KLayout drawings of the detector and the amplifier
+and their extraction) and runs the whole chain at typical, printing the wake time in pattern periods
+(about 8 minutes on one thread):
 
     make chain
 
-The tests (pytest for the project's measurement code, and the logic's self-checking Icarus bench on the
-RTL and on the synthesised gates) run with:
+The tests (pytest for the project's measurement code and the plot generator, and the logic's
+self-checking Icarus benches on the RTL, the synthesised and the routed netlists, by hand-made
+edges and around the real-number model) run with:
 
     make test
 
-The project needs the sign-off command `signoff`, with ngspice, xschem, Yosys, Icarus Verilog and
-Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages). Only a run
-of `signoff run signoff/isotol.toml` whose last line is SIGNOFF PASS is signed off; `make signoff` runs
-it. Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+`make test` installs pytest and matplotlib into a virtual environment under build/ (from
+requirements.txt; the benches need only numpy). The project needs the sign-off command `signoff`,
+with ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, netgen, OpenROAD-flow-scripts and
+Python 3. Only a run whose last line is SIGNOFF PASS is signed off: `make signoff` runs
+`signoff run signoff/isotol.toml`, and CI runs every configuration in signoff/ (the macro's rows,
+and envdet and bbamp on their own). Rows not met yet, and parts not built yet, are listed in
+signoff/pending, which CI prints.
+
+Other targets: `make chain-transistors` reruns the settle and wake rows at tt with the logic on
+transistors (about 40 and 80 minutes of one thread); `make record` runs the 10 s model record;
+`make flow` runs the logic through OpenROAD; `make layout` and `make layout-plots` draw the
+detector and the amplifier and their pictures; `make datasheet RUN=build/signoff/isotol` redraws
+the datasheet's curves and table from a sign-off run.
+
+## How the chain is simulated
+
+The chain benches (settle, wake, window, reject) run the analog blocks on transistors and the
+logic as its synthesised gate netlist in ngspice's d_cosim (Icarus), with kit cells on transistors
+at its boundary: a buffer on each input that an analog block or the host drives, a buffer on each
+output that drives an analog block, and the logic's power switch. They power the macro up from zero
+with PD high and release PD at 10 us. With the standard cells in the matrix a chain run costs
+8 to 15 times the CPU and ngspice's Newton solution turns to NaN at clock edges at slow_cold and
+fast_hot (doc/failures.md, Simulation). The listening-current and power-down benches keep the
+routed logic on transistors. The specification words the settle and wake rows with the rest of
+the macro on transistors; `make chain-transistors` runs them so at tt (figures below).
+
+The detector and the amplifier are drawn (layout/draw.py, the kit's PCells) and the chain
+simulates their extracted netlists (capacitance only): the detector's is Magic's with its
+parallel fingers merged (layout/merge.py), the amplifier's is signoff's own. The rest (bias,
+comparator, delay cells, the logic's switch) is simulated from its schematic with estimated wire
+loads. At -20 dBm the 2 MHz carrier that gives the 5.8 GHz run's rectified current (averaged over
+the carrier's first period, with the detector's drain held by its capacitor as at 5.8 GHz) is
+3.6 V at RFIN: overload is simulated through that substitute.
 
 ## Simulation time
 
-Measured in the same run, each chain run on one thread with seven others beside it on 8 cores
-(DR8). The logic's 1152 transistors are three quarters of the chain's devices; the chain at tt takes 89 ms a step
-(wake run: 52,600 steps, 4,688 s of CPU for 538 us, 8.7 s a simulated microsecond), 26 times the
-plan's 3-minute cap for a wake run. Other runs: settle (400 us) 48 min of CPU, window (one run, 532 us)
-66 min, listening current (262 us) 37 min. A reject record of at least 1150 us would take over two
-hours, against DR8's 5-minute cap: the reject runs are given that cap and stop at it, so the quiet
-rows are not measured (signoff/pending). The sign-off's spec check took 117 minutes of wall time
-on 8 cores in this run (about 122 for the whole `.ci/run`, with other simulations beside it), an
-estimated 650 thread-minutes (the sum of its runs' times) against DR8's 200; the last wake run (-46 dBm, 83 min) starts only once the
-comparator's 90 mismatch samples are done. On 2 cores it would not fit CI's two hours. After this
-run the pd, iq and settle records were shortened and the wake record ends at 4.25 periods.
+@@SIMTIME@@
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | the levels above the leaf cells |
-| rtl/ | the logic, its synthesis script and its testbench |
-| benches/ | ngspice decks and the command benches (RF calibration, trim search, chain runs) |
-| signoff/ | sign-off configuration, the locked limits and corners, the pending list |
+| spice/ | the levels above the leaf cells, for transistor-level and co-simulated logic |
+| rtl/ | the logic, its synthesis and SPICE scripts, its testbenches and its co-simulation wrapper |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and run script for the logic |
+| layout/ | the drawing script of envdet and bbamp (KLayout, the kit's PCells), its plots, the finger merge |
+| model/ | the real-number model of the chain and its testbenches |
+| benches/ | ngspice decks and the command benches (RF calibration, trim search, chain runs, model) |
+| signoff/ | sign-off configurations, the locked limits and corners, the pending list |
 | tests/ | tests of the measurement code (cases/, fixtures/) and planted faults (faults/) |
-| doc/ | design review, review state, design failures |
+| doc/ | datasheet and its plot generator, design review and its state, design failures, model note |

@@ -320,3 +320,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   3.4 ns (co-simulated chain at tt); it now takes SETTLE's last fall. The dip itself is not fixed:
   it opens the amplifier's settle switches and releases the ramps for that time, which the
   chain's settle rows absorb.
+- **The chain benches failed in a clean clone whose folder had capitals** ("Unable to open input
+  file" for the gate netlist): ngspice lowercases the strings of a .model line, d_cosim's path
+  among them. The gate netlist is now copied into each run's folder, ngspice's working folder,
+  under a lowercase name, and named without a path.
+- **The power-down bench's operating point failed at slow_cold** in the sign-off run, with the
+  drawn detector and the logic behind its switch. It now powers up from zero (uic) with PD high.

@@ -1,20 +1,35 @@
 # Review findings: tests and state
 
-Each finding of the design review (doc/design_review.rst) is covered by the test or run below. The state
-is that of the latest runs named here; a finding whose run has not passed yet stays open in
-signoff/pending.
+Each finding of the design review (doc/design_review.rst) is covered by the test or run below. The
+state is that of the runs named in the README (sign-off run of this release: chain rows with the
+logic co-simulated, the detector and amplifier extracted, the rest on schematics). A finding whose
+run has not passed stays open in signoff/pending.
 
 | id | test or run | state |
 |---|---|---|
-| DR1 | logic testbench cases "COMP resting high", "pattern after a 32 kHz burst" and "false edge 280 us before the pattern" (`make logic-test`, RTL and gate level); settle bench figure comp_high_at_300us (row settle_quiet_comp) | testbench passes (RTL and gates, 0 failures); settle runs at tt and fast_hot show COMP low and quiet after SETTLE; the slow_cold run stops early (signoff/pending) |
-| DR2 | settle, wake and reject benches inject the detector's differential noise, sized by .noise over 0.5-60 kHz (figure vdet_noise_uv) | noise sizing runs at every corner (202, 174 and 218 uV rms at VDET at tt, slow_cold, fast_hot, schematic); the noise_over_hyst row of the plan is not built |
-| DR3 | amp bench: gain_db, f_hp_khz, vamp_max, vamp_min at every corner | runs at every corner, see README |
-| DR4 | tests/test_rf_level.py; chain benches print rf_current_na, rf_current_quasi_static_na, carrier_amplitude_mv and level_runs | tests pass; calibration converges at every corner in 6 runs (the 5.8 GHz run is lengthened at slow_cold) |
-| DR5 | reject bench figures comp_edges_fewest and comp_edges_most (row quiet_two_edges), VDET ripple by hand | detector ripple 1.1 mV peak to peak at the -40 dBm level at tt (by hand); the reject runs stop at DR8's 5-minute cap, so the row is not measured (signoff/pending) |
-| DR6 | startup bench: 10 us and 10 ms ramps, a dip to 0.6 V, PD release; iref_ratio and BIAS_OK checks | passes at every corner; the logic is not in this bench yet, so wake_after_powerup is not measured |
-| DR7 | pd bench: clock running with 50 ns edges, stopped high, stopped low, each macro printed | 18 nA at tt and 1 nA at slow_cold; 878 nA at fast_hot, where the logic alone leaks about 750 nA: the row stays pending until the logic gets its power switch |
-| DR8 | chain benches print chain_cpu_s; README, simulation time | over budget: a wake run takes about an hour on one thread, a reject run far longer; see README and signoff/pending |
+| DR1 | logic testbench cases "COMP resting high", "pattern after a 32 kHz burst", "false edge 280 us before the pattern"; settle bench figure comp_high_at_300us (row settle_quiet_comp) | testbench passes on the RTL, the synthesised and the routed netlists; see the README for the settle rows |
+| DR2 | noise bench (row noise_over_hyst, .noise at VAMP over the hysteresis); settle, wake and reject benches inject the detector's noise; model row model_silent_comp | noise_over_hyst 0.045-0.046 at tt and slow_cold in the runs of this release (limit 0.1) |
+| DR3 | amp bench: gain, high-pass corner, swing at every corner | see README |
+| DR4 | tests/test_rf_level.py; chain benches print both detector currents and the level reached | tests pass; the carrier is averaged over its first period since this release |
+| DR5 | reject bench comp_edges_fewest (row quiet_two_edges); envdet clamp bench | see README |
+| DR6 | startup bench (ramps of 10 us and 10 ms, a 0.6 V dip, PD release) | iref_ratio 1.000 at every corner and twelve crossings; BIAS_OK misses the dip at ff, -20 C (R3-8) |
+| DR7 | pd bench (clock running with 50 ns edges, stopped high, stopped low) | see README |
+| DR8 | every chain bench prints chain_cpu_s; README, table of CPU time by bench | see README |
 | DR9 | amp bench pm_deg (smaller of the listening and SETTLE states) | passes at every corner |
-| R2-1 | logic testbench cases at 242 and 270 kHz; row quiet_alias | testbench passes; the chain rows are not measured (reject runs stop at their cap) |
-| R2-2 | trim search (benches/trim.py) in every window-judging bench; logic testbench trim case | trim runs (codes 11, 2 and 28 at tt, slow_cold, fast_hot) |
-| R2-3 | reject bench: every interferer lasts at least 830 us; row quiet_two_edges | built; not measured (reject runs stop at their cap) |
+| R2-1 | logic testbench cases at 242 and 270 kHz; row quiet_alias | testbench passes; see README for the chain row |
+| R2-2 | trim search in every window-judging bench; logic testbench trim case | trim codes 11, 2 and 28 at tt, slow_cold, fast_hot |
+| R2-3 | reject bench, every interferer at least 830 us; row quiet_two_edges | see README |
+| R3-1, R3-2 | chain benches co-simulate the logic and power up from zero; chain_cpu_s | settle, wake and window have figures at every corner |
+| R3-3 | envdet pd bench (signoff/envdet.toml); pd bench | detector 0.014-1.05 nA in power-down; see README for the macro |
+| R3-4 | amp bench rows amp_highpass and amp_recovery | 0.63-1.99 kHz and 0.74-4.28 us at the three corners (schematic bbamp, runs of this release) |
+| R3-5 | envdet clamp bench, row clamp_overload; row quiet_two_edges | 41-111 mV for 8 uA of extra current at the three corners (extracted detector) |
+| R3-6 | logic testbench case "silence" | passes |
+| R3-7 | comp_edge bench, row comp_edge | 0.10-0.24 ns at the three corners, 0.10-0.21 ns at twelve crossings |
+| R3-8, R3-14 | startup rows bias_ok_dip and bias_ok_clean at -20 and 85 C | open: fails at fast_hot, -20 C; three attempts in doc/failures.md |
+| R3-9 | .ci/run calls make test with an empty HOME | make test builds its own virtual environment |
+| R3-10 | delay bench rows delay_reset, delay_powerdown | pass at the three corners |
+| R3-11 | make chain-transistors; README | settle at tt with the logic on transistors: 137.5 us; the wake run did not end within its 85 minutes on a loaded machine |
+| R3-12 | startup rows at every corner | the power-on deck with the logic is not built (signoff/pending) |
+| R3-13 | README, table of CPU time by bench | see README |
+| R3-15, R3-16 | rows quiet_alias and quiet_after | see README |
+| X-1 | crossed corners, block benches, run once outside CI | only BIAS_OK at ff, -20 C failed |
