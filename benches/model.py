@@ -133,7 +133,7 @@ def comparator_trips(setting, rest, name="model_comparator"):
 
 def bias_ready(setting, name="model_bias"):
     """PD release to BIAS_OK."""
-    high, low = setting.vdd, 0.0
+    high, low = setting.vdd - 0.01, 0.01  # the host's levels, 10 mV inside the rails
     deck = "\n".join([
         setting.models(), f'.include "{setting.netlist}"', f"vdd vdd 0 {setting.vdd}",
         f"vpd_source pd_source 0 pwl(0 {high:g} {macro.RELEASE:g} {high:g} {macro.RELEASE + 5e-9:g} {low:g})",
@@ -287,7 +287,7 @@ def write_parameters(path, values, extras, setting):
 def transistor_envelope(setting, amplitude, name="model_transistors"):
     """VAMP with the -40 dBm pattern on bias, detector, amplifier and comparator, SETTLE from the bench."""
     stop = PATTERN_START + PATTERN_PERIODS / PATTERN_HZ
-    high, low = setting.vdd, 0.0
+    high, low = setting.vdd - 0.01, 0.01  # the host's levels, 10 mV inside the rails
     deck = "\n".join([
         *blocks(setting, settle=f"pwl(0 {high:g} {SETTLE_END:g} {high:g} {SETTLE_END + 5e-9:g} {low:g})"),
         f"vpd_source pd_source 0 pwl(0 {high:g} {macro.RELEASE:g} {high:g} {macro.RELEASE + 5e-9:g} {low:g})",
