@@ -5,6 +5,8 @@
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC_NETLISTS := build/logic/isotol_logic.spice build/logic/isotol_logic.v
+# the logic driven by the chain's real-number model, with the parameters of a tt model-bench run
+MODEL_BENCH := model/isotol_parameters.svh rtl/tb/isotol_model_tb.sv model/isotol_model.sv
 
 .PHONY: logic logic-test flow
 
@@ -31,7 +33,7 @@ $(FLOW_NETLISTS) &: $(FLOW_SOURCES)
 	flow/run.sh build/flow
 
 # each run prints its own "failures = N"; a miss in any fails the target
-logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv
+logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv $(MODEL_BENCH)
 	@status=0; \
 	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v routed:build/flow/isotol_logic.v; do \
 	  name=$${view%%:*}; view=$${view#*:}; \
@@ -40,6 +42,11 @@ logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_l
 	    >build/logic/bench_$$name.log 2>&1 \
 	    || { cat build/logic/bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
 	  vvp -n build/logic/bench_$$name || status=1; \
+	  echo "# $$name around the chain model"; \
+	  iverilog -g2012 -s isotol_model_tb -o build/logic/model_bench_$$name $(MODEL_BENCH) $$view $(LOGIC_MODELS) \
+	    >build/logic/model_bench_$$name.log 2>&1 \
+	    || { cat build/logic/model_bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
+	  vvp -n build/logic/model_bench_$$name || status=1; \
 	done; \
 	exit $$status
 

@@ -35,19 +35,52 @@ are the sources and are edited in xschem. bias, envdet and bbamp are still grids
 
 ## Results
 
-Figures of this release (commit named in each run's folder, 2026-12-21), all schematic except the
-detector and the amplifier, whose extracted layouts are simulated; chain rows with the logic
-co-simulated (d_cosim), the listening and power-down rows with the routed logic on transistors.
-The chain rows (settle, wake, window, reject) come from `signoff sim signoff/isotol.toml settle wake
-window reject -j 8` on a clean clone of the final commit; the other rows from the sign-off run
-(`bash .ci/run`) of the same clone's parent commit, whose chain benches failed on a path that
-ngspice lowercased (fixed since, doc/failures.md). Rows not met, and parts not built, are on
+Figures of this release (2026-12-21). The detector and the amplifier are simulated from their
+extracted layouts, the rest from schematics; the chain rows have the logic co-simulated (d_cosim),
+the listening and power-down rows the routed logic on transistors. The chain rows (settle, wake,
+window, reject) come from `signoff sim signoff/isotol.toml settle wake window reject -j 8` on a
+clone of commit 01ee254; the other rows from the sign-off run (`bash .ci/run`, clean clone, empty
+HOME) of commit e3b080a, whose own chain runs failed on a path that ngspice lowercases (fixed in
+01ee254, doc/failures.md); the power-down figures at tt and slow_cold from `signoff sim
+signoff/isotol.toml pd` on the deck that powers up from zero (its operating point had failed at
+slow_cold in that sign-off run); envdet and bbamp alone from `signoff run` on their own
+configurations (SIGNOFF PASS: zero DRC errors, LVS match). No complete `.ci/run` of the final
+commit was run before this release was submitted. Rows not met, and parts not built, are on
 signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives min, typical and max
 over the corners and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-@@TABLE@@
+| listen_current (uA) | <= 12 | not measured (pending; about 8.2 estimated) | - | - | iq |
+| powerdown_current (nA) | <= 300 | 10.5 | 6.83 | 49.6 | pd |
+| settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle |
+| settle_amp (us, project) | <= 120 | 78.7 | 92.5 | 30.2 | settle |
+| settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle |
+| wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake |
+| function_typical (periods) | <= 4 | 3.194 | - | - | wake |
+| sensitivity_46dbm, stretch (periods) | <= 4 | @@S46@@ | - | - | wake |
+| window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window |
+| window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window |
+| window_probes (misses) | 0 | 0 | 0 | 0 | window |
+@@REJECT@@
+| comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.044 | 0.052 | 0.039 | comp |
+| comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge |
+| amp_stability (deg, smaller state, worst of nominal and 10 samples) | >= 45 | 87.1 | 86.1 | 84.6 | amp |
+| amp_highpass (kHz, project) | <= 2 | 1.064 | 0.644 | **2.001** (pending) | amp |
+| amp_recovery (us, project) | <= 5 | 2.36 | **5.89** (pending) | 0.92 | amp |
+| noise_over_hyst (project, from .noise) | <= 0.1 | 0.045 | 0.046 | 0.042 | noise |
+| bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup |
+| bias_ok_dip, bias_ok_clean at -20 and 85 C (project) | 1 | 1 | 1 | **0 at -20 C** (pending) | startup |
+| delay_reset, delay_powerdown (project) | 1 | 1 | 1 | 1 | delay |
+| model_agreement (dB) | <= 1.5 | 0.32 | - | - | model |
+| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.10 | no figure (pending) | no figure (pending) | model |
+| model_silent_comp (edges in 1 s, project) | 0 | 0 | no figure (pending) | no figure (pending) | model |
+| no_false_wake_record, stretch (wakes in 10 s) | 0 | 0 (make record, model; pending) | - | - | record |
+| logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus) |
+| logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow |
+| logic_routing (violations) | 0 | 0 | - | - | flow |
+| clamp_overload (mV, signoff/envdet.toml) | <= 150 | 84.8 | 110.5 | 41.4 | envdet clamp (extracted) |
+| amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.11 | 14.00 | 14.24 | bbamp gain (extracted) |
 
 Settle and wake with the logic on transistors (`make chain-transistors`, commit 9462fbd, before the
 layouts were in the chain): settle 137.5 us at tt (2422 s of one thread); the wake run did not end
@@ -106,7 +139,29 @@ the carrier's first period, with the detector's drain held by its capacitor as a
 
 ## Simulation time
 
-@@SIMTIME@@
+CPU time of one thread by bench, from the runs named under Results, each beside seven to fifteen
+other simulations on 8 cores (so these are upper bounds; the chain figures are ngspice's own,
+chain_cpu_s, the others the runs' times):
+
+| bench | runs in a sign-off | CPU each | what sets it |
+|---|---|---|---|
+| settle | 3 | 4.5 min (262-272 s of chain) | 350 us record |
+| wake | 4 | 8 min (443-456 s of chain) | record to WAKE, 4.25 periods at most |
+| window | 3 | about 6 min | one record of four probes |
+| reject | 10 | @@REJECT_CPU@@ | 830 us interferer and 250 us after it, -20 dBm overload |
+| model | 3 | about 4.5 min | block runs, a transistor run, Icarus |
+| iq | 1 | stops (pending) | routed logic on transistors |
+| pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
+| comp | 90 | about 10 s | mismatch samples |
+| amp | 33 | about 15 s | nominal and mismatch samples |
+| noise, startup, delay, comp_edge | 3, 9, 3, 3 | 1-6 min | |
+| flow | 1 | about 2 min | OpenROAD, two threads |
+| faults | 4 | model bench and amp bench at every corner, logic bench | |
+
+@@TOTAL@@
+
+The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
+(`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.
 
 ## Folders
 
