@@ -58,11 +58,11 @@ over the corners and the curves.
 | settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle |
 | wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake |
 | function_typical (periods) | <= 4 | 3.194 | - | - | wake |
-| sensitivity_46dbm, stretch (periods) | <= 4 | @@S46@@ | - | - | wake |
+| sensitivity_46dbm, stretch (periods) | <= 4 | 3.248 | - | - | wake |
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window |
-@@REJECT@@
+| quiet_typical, quiet, quiet_two_edges, quiet_after, quiet_alias (wakes, edges) | 0, 0, >= 2, 0, 0 | not measured before submission (pending) | not measured | not measured | reject |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.044 | 0.052 | 0.039 | comp |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge |
 | amp_stability (deg, smaller state, worst of nominal and 10 samples) | >= 45 | 87.1 | 86.1 | 84.6 | amp |
@@ -148,7 +148,7 @@ chain_cpu_s, the others the runs' times):
 | settle | 3 | 4.5 min (262-272 s of chain) | 350 us record |
 | wake | 4 | 8 min (443-456 s of chain) | record to WAKE, 4.25 periods at most |
 | window | 3 | about 6 min | one record of four probes |
-| reject | 10 | @@REJECT_CPU@@ | 830 us interferer and 250 us after it, -20 dBm overload |
+| reject | 10 | over 17 min at -40 dBm, over 25 min at -20 dBm (none had ended when this release was submitted) | 830 us interferer and 250 us after it, -20 dBm overload |
 | model | 3 | about 4.5 min | block runs, a transistor run, Icarus |
 | iq | 1 | stops (pending) | routed logic on transistors |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
@@ -158,7 +158,10 @@ chain_cpu_s, the others the runs' times):
 | flow | 1 | about 2 min | OpenROAD, two threads |
 | faults | 4 | model bench and amp bench at every corner, logic bench | |
 
-@@TOTAL@@
+The whole sign-off run is estimated at about 500 thread-minutes (the sum of the runs above), twice
+the 250 of its budget; the ten reject runs are half of it, and on 8 cores the run takes about 70
+minutes of wall time. The budget is open on signoff/pending (simulation_time); the measured total
+of a complete run is not available for this release.
 
 The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
 (`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.
