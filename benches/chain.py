@@ -93,7 +93,7 @@ def reject(setting, report=print):
     report(f"comp_edges_fewest = {fewest}")
     report(f"comp_edges_most = {most}")
     # the last burst ends half a period before the interferer does, and COMP falls with it
-    after = edges_per_period(time, data["v(xchip.comp)"], level, pattern_stop, AFTER_INTERFERER, 1)[1]
+    after = edges_per_period(time, data["v(xchip.comp)"], level, pattern_stop, 0.99 * AFTER_INTERFERER, 1)[1]
     report(f"comp_edges_after = {after}")
     report(f"wakes = {int(woke)}")
 

@@ -80,7 +80,7 @@ def logic_instance(setting, nets):
 
 def transient(step, stop):
     """The chain's transient line: from zero, through the power-up ramp of pins()."""
-    return f"tran {step:g} {stop:g} 0 {LOGIC_MAX_STEP:g} uic"
+    return f"tran {step:g} {stop:.9g} 0 {LOGIC_MAX_STEP:g} uic"
 
 
 def options(setting):

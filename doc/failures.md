@@ -326,3 +326,8 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   under a lowercase name, and named without a path.
 - **The power-down bench's operating point failed at slow_cold** in the sign-off run, with the
   drawn detector and the logic behind its switch. It now powers up from zero (uic) with PD high.
+- **The 6 kHz reject run at tt failed its own measure** ("the record ends before the last period"):
+  the transient's stop time was written with six digits, a little short of the record that the
+  edges after the interferer are counted over. The stop is written with nine digits, and the edges
+  after the interferer are counted over 99% of the 250 us (run of commit 01ee254; the 32 kHz run at
+  -40 dBm in the same set gave no wake, two edges a period and none after it).
