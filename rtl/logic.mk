@@ -33,17 +33,17 @@ $(FLOW_NETLISTS) &: $(FLOW_SOURCES)
 	flow/run.sh build/flow
 
 # each run prints its own "failures = N"; a miss in any fails the target
-logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv $(MODEL_BENCH)
+logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv rtl/tb/check.svh $(MODEL_BENCH)
 	@status=0; \
 	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v routed:build/flow/isotol_logic.v; do \
 	  name=$${view%%:*}; view=$${view#*:}; \
 	  echo "# $$name: $$view"; \
-	  iverilog -g2012 -o build/logic/bench_$$name rtl/tb/isotol_logic_tb.sv $$view $(LOGIC_MODELS) \
+	  iverilog -g2012 -I rtl/tb -o build/logic/bench_$$name rtl/tb/isotol_logic_tb.sv $$view $(LOGIC_MODELS) \
 	    >build/logic/bench_$$name.log 2>&1 \
 	    || { cat build/logic/bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
 	  vvp -n build/logic/bench_$$name || status=1; \
 	  echo "# $$name around the chain model"; \
-	  iverilog -g2012 -s isotol_model_tb -o build/logic/model_bench_$$name $(MODEL_BENCH) $$view $(LOGIC_MODELS) \
+	  iverilog -g2012 -I rtl/tb -s isotol_model_tb -o build/logic/model_bench_$$name $(MODEL_BENCH) $$view $(LOGIC_MODELS) \
 	    >build/logic/model_bench_$$name.log 2>&1 \
 	    || { cat build/logic/model_bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
 	  vvp -n build/logic/model_bench_$$name || status=1; \

@@ -112,13 +112,7 @@ module isotol_logic_tb;
     end
 
   // CHECKS
-  task automatic check(input bit pass, input string name, input string detail);
-    if (pass) $display("ok    %s  %s", name, detail);
-    else begin
-      failures++;
-      $display("MISS  %s  %s", name, detail);
-    end
-  endtask
+  `include "check.svh"
 
   task automatic clear_monitors();
     unknowns        = 0;

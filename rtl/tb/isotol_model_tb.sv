@@ -51,13 +51,7 @@ module isotol_model_tb;
     end
 
   // CHECKS
-  task automatic check(input bit pass, input string name, input string detail);
-    if (pass) $display("ok    %s  %s", name, detail);
-    else begin
-      failures++;
-      $display("MISS  %s  %s", name, detail);
-    end
-  endtask
+  `include "check.svh"
 
   task automatic power_up(input logic [3:0] thr, input bit trim);
     CARRIER = 0.0;
