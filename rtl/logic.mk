@@ -8,7 +8,7 @@ LOGIC_NETLISTS := build/logic/isotol_logic.spice build/logic/isotol_logic.v
 # the logic driven by the chain's real-number model, with the parameters of a tt model-bench run
 MODEL_BENCH := model/isotol_parameters.svh rtl/tb/isotol_model_tb.sv model/isotol_model.sv
 
-.PHONY: logic logic-test flow
+.PHONY: logic logic-bench logic-test flow
 
 logic: $(LOGIC_NETLISTS)
 
@@ -32,23 +32,30 @@ $(FLOW_NETLISTS) &: $(FLOW_SOURCES)
 	@rm -f $(FLOW_NETLISTS)
 	flow/run.sh build/flow
 
-# each run prints its own "failures = N"; a miss in any fails the target
-logic-test: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv rtl/tb/check.svh $(MODEL_BENCH)
+# each run prints its own "failures = N", which the sign-off judges (logic-bench). A run that does not
+# build, stops or prints no count prints "failures = 1" and fails the target: it could not run.
+# logic-test (make test) also fails on any miss.
+logic-bench: build/logic/isotol_logic.v build/flow/isotol_logic.v rtl/tb/isotol_logic_tb.sv rtl/tb/check.svh $(MODEL_BENCH)
 	@status=0; \
 	for view in rtl:rtl/isotol_logic.sv gates:build/logic/isotol_logic.v routed:build/flow/isotol_logic.v; do \
 	  name=$${view%%:*}; view=$${view#*:}; \
-	  echo "# $$name: $$view"; \
-	  iverilog -g2012 -I rtl/tb -o build/logic/bench_$$name rtl/tb/isotol_logic_tb.sv $$view $(LOGIC_MODELS) \
-	    >build/logic/bench_$$name.log 2>&1 \
-	    || { cat build/logic/bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
-	  vvp -n build/logic/bench_$$name || status=1; \
-	  echo "# $$name around the chain model"; \
-	  iverilog -g2012 -I rtl/tb -s isotol_model_tb -o build/logic/model_bench_$$name $(MODEL_BENCH) $$view $(LOGIC_MODELS) \
-	    >build/logic/model_bench_$$name.log 2>&1 \
-	    || { cat build/logic/model_bench_$$name.log; echo "failures = 1"; status=1; continue; }; \
-	  vvp -n build/logic/model_bench_$$name || status=1; \
+	  for bench in bench:isotol_logic_tb:rtl/tb/isotol_logic_tb.sv model_bench:isotol_model_tb:"$(MODEL_BENCH)"; do \
+	    run=$${bench%%:*}_$$name; top=$${bench#*:}; sources=$${top#*:}; top=$${top%%:*}; \
+	    echo "# $$run: $$top around $$view"; \
+	    iverilog -g2012 -I rtl/tb -s $$top -o build/logic/$$run $$sources $$view $(LOGIC_MODELS) \
+	      >build/logic/$$run.log 2>&1 \
+	      || { cat build/logic/$$run.log; echo "failures = 1"; status=1; continue; }; \
+	    vvp -n build/logic/$$run >build/logic/$$run.out 2>&1; code=$$?; cat build/logic/$$run.out; \
+	    if [ $$code -ne 0 ] || ! grep -q '^failures = [0-9]' build/logic/$$run.out; then \
+	      echo "# $$run: vvp exited with $$code or printed no count"; echo "failures = 1"; status=1; fi; \
+	  done; \
 	done; \
 	exit $$status
+
+logic-test:
+	@$(MAKE) -s logic-bench >build/logic/logic-test.out 2>&1; status=$$?; cat build/logic/logic-test.out; \
+	if [ $$status -ne 0 ] || grep -q '^failures = [1-9]' build/logic/logic-test.out; then \
+	  echo "logic-test: a logic bench missed a check or could not run" >&2; exit 1; fi
 
 # LAYOUT PICTURE
 # the routed logic for the datasheet, scaled from the flow's own image (ImageMagick)
