@@ -8,19 +8,22 @@ PINS = {
 class Sch:
     def __init__(s):
         s.head = []; s.inst = []; s.wires = []; s.texts = []; s.pins = []; s.n = 0
-    def dev(s, sym, kind, x, y, flip, attrs):
-        s.inst.append('C {%s} %d %d 0 %d {%s}' % (sym, x, y, flip, attrs))
+    def dev(s, sym, kind, x, y, flip, attrs, rot=0):
+        # rot 2 turns the symbol upside down: every pin offset changes sign
+        assert rot in (0, 2)
+        s.inst.append('C {%s} %d %d %d %d {%s}' % (sym, x, y, rot, flip, attrs))
         p = {}
         for k, (dx, dy) in PINS[kind].items():
+            if rot == 2: dx, dy = -dx, -dy
             p[k] = (x - dx if flip else x + dx, y + dy)
             s.pins.append(p[k])
         return p
     def nmos(s, x, y, attrs, flip=0):
         return s.dev(PR + 'sg13_lv_nmos.sym', 'nmos', x, y, flip, attrs)
-    def pmos(s, x, y, attrs, flip=0):
-        return s.dev(PR + 'sg13_lv_pmos.sym', 'pmos', x, y, flip, attrs)
-    def two(s, sym, x, y, attrs):
-        return s.dev(PR + sym, 'two', x, y, 0, attrs)
+    def pmos(s, x, y, attrs, flip=0, rot=0):
+        return s.dev(PR + 'sg13_lv_pmos.sym', 'pmos', x, y, flip, attrs, rot)
+    def two(s, sym, x, y, attrs, rot=0):
+        return s.dev(PR + sym, 'two', x, y, 0, attrs, rot)
     def raw(s, line):
         s.inst.append(line)
     def label(s, x, y, lab, right=0, sym='lab_pin.sym', rot=0):
@@ -53,8 +56,8 @@ class Sch:
             for u, v in zip(cut, cut[1:]):
                 if u != v: out.append((u, v))
         return sorted(set(out))
-    def write(s, path, ports, tail=''):
-        lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    def write(s, path, ports, tail='', spice=''):
+        lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {%s}' % spice, 'E {}']
         for a, b in s.split():
             lines.append('N %d %d %d %d {}' % (a[0], a[1], b[0], b[1]))
         lines += ports + s.inst + s.texts
@@ -78,6 +81,6 @@ def init2(s):
     _init(s); s.ports = []
 Sch.__init__ = init2
 _write = Sch.write
-def write2(s, path, tail=''):
-    _write(s, path, s.ports, tail)
+def write2(s, path, tail='', spice=''):
+    _write(s, path, s.ports, tail, spice)
 Sch.write = write2
