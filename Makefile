@@ -54,12 +54,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # SCHEMATIC PLOTS
 # xschem writes SVG without a display; ImageMagick draws it once each layer class of the SVG is
 # written out as an inline style, as its own renderer ignores the style sheet.
-SCHEMATIC_PLOTS := comp logic_power delay_cell bias envdet
+SCHEMATIC_PLOTS := comp logic_power delay_cell bias envdet bbamp
 SCHEMATIC_VIEW_comp := 3200 740 -1200 -460 3000 500
 SCHEMATIC_VIEW_logic_power := 2500 680 -1200 -500 2020 320
 SCHEMATIC_VIEW_delay_cell := 4800 1360 -300 -130 6380 1770
 SCHEMATIC_VIEW_bias := 4000 2040 -440 -170 4620 2410
 SCHEMATIC_VIEW_envdet := 3000 1300 -400 -220 3200 1340
+SCHEMATIC_VIEW_bbamp := 3800 2200 -460 -170 3960 2390
 .PHONY: schematic-plots
 schematic-plots: $(SCHEMATIC_PLOTS:%=doc/%_schematic.png)
 

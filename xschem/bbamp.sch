@@ -4,271 +4,476 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -360 0 0 {name=p3 lab=PD}
-C {ipin.sym} -600 -340 0 0 {name=p4 lab=SETTLE}
-C {ipin.sym} -600 -320 0 0 {name=p5 lab=VDET}
-C {ipin.sym} -600 -300 0 0 {name=p6 lab=VREP}
-C {opin.sym} -600 -280 0 0 {name=p7 lab=VAMP}
-C {opin.sym} -600 -260 0 0 {name=p8 lab=VREF}
-C {ipin.sym} -600 -240 0 0 {name=p9 lab=IB}
-T {CONTROL} 0 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PD}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=PDB}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {power-down inverter, 1u PMOS leaks 20x less at 85 C} -40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 539 -400 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 559 -430 0 1 {name=l5 lab=PDB}
-C {lab_pin.sym} 519 -400 0 0 {name=l6 lab=PD}
-C {lab_pin.sym} 559 -370 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 559 -400 0 1 {name=l8 lab=VSS}
-T {shortest NMOS leaks least} 499 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 859 -400 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 879 -430 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 839 -400 0 0 {name=l10 lab=SETTLE}
-C {lab_pin.sym} 879 -370 0 1 {name=l11 lab=SETTLEB}
-C {lab_pin.sym} 879 -400 0 1 {name=l12 lab=VDD}
-T {settle inverter} 819 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1179 -400 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1199 -430 0 1 {name=l13 lab=SETTLEB}
-C {lab_pin.sym} 1159 -400 0 0 {name=l14 lab=SETTLE}
-C {lab_pin.sym} 1199 -370 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1199 -400 0 1 {name=l16 lab=VSS}
-T {BIAS} 0 -220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=IB}
-C {lab_pin.sym} -20 -140 0 0 {name=l18 lab=IB}
-C {lab_pin.sym} 20 -110 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 -140 0 1 {name=l20 lab=VSS}
-T {IB sink, 100 nA} -40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -140 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -170 0 1 {name=l21 lab=IB}
-C {lab_pin.sym} 300 -140 0 0 {name=l22 lab=PD}
-C {lab_pin.sym} 340 -110 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 340 -140 0 1 {name=l24 lab=VSS}
-T {parks IB low} 280 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -140 0 0 {name=M7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -170 0 1 {name=l25 lab=PBN}
-C {lab_pin.sym} 620 -140 0 0 {name=l26 lab=IB}
-C {lab_pin.sym} 660 -110 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 660 -140 0 1 {name=l28 lab=VSS}
-T {100 nA to the PMOS diode} 600 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -140 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -170 0 1 {name=l29 lab=PB}
-C {lab_pin.sym} 940 -140 0 0 {name=l30 lab=PDB}
-C {lab_pin.sym} 980 -110 0 1 {name=l31 lab=PBN}
-C {lab_pin.sym} 980 -140 0 1 {name=l32 lab=VSS}
-T {opens in power-down, M7 leaks 10 nA at 85 C} 920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1427 -140 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1447 -170 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1407 -140 0 0 {name=l34 lab=PB}
-C {lab_pin.sym} 1447 -110 0 1 {name=l35 lab=PB}
-C {lab_pin.sym} 1447 -140 0 1 {name=l36 lab=VDD}
-T {PMOS bias diode} 1387 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1747 -140 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1767 -170 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1727 -140 0 0 {name=l38 lab=PDB}
-C {lab_pin.sym} 1767 -110 0 1 {name=l39 lab=PB}
-C {lab_pin.sym} 1767 -140 0 1 {name=l40 lab=VDD}
-T {parks PMOS gates high} 1707 -90 0 0 0.2 0.2 {}
-T {REFERENCE} 0 40 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} -20 120 0 0 {name=l42 lab=PD}
-C {lab_pin.sym} 20 150 0 1 {name=l43 lab=RT}
-C {lab_pin.sym} 20 120 0 1 {name=l44 lab=VDD}
-T {divider header} -40 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 320 120 0 0 {name=R1 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 320 90 0 1 {name=l45 lab=RT}
-C {lab_pin.sym} 320 150 0 1 {name=l46 lab=RD1}
-T {VREF = 3/8 VDD; 1.5M recharges INP in SETTLE} 280 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 796 120 0 0 {name=R2 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 796 90 0 1 {name=l47 lab=RD1}
-C {lab_pin.sym} 796 150 0 1 {name=l48 lab=RD2}
-C {sg13g2_pr/rhigh.sym} 1116 120 0 0 {name=R3 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 1116 90 0 1 {name=l49 lab=RD2}
-C {lab_pin.sym} 1116 150 0 1 {name=l50 lab=RD3}
-C {sg13g2_pr/rhigh.sym} 1436 120 0 0 {name=R4 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 1436 90 0 1 {name=l51 lab=RD3}
-C {lab_pin.sym} 1436 150 0 1 {name=l52 lab=RD4}
-C {sg13g2_pr/rhigh.sym} 1756 120 0 0 {name=R5 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 1756 90 0 1 {name=l53 lab=RD4}
-C {lab_pin.sym} 1756 150 0 1 {name=l54 lab=VREF}
-C {sg13g2_pr/rhigh.sym} 2076 120 0 0 {name=R6 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 2076 90 0 1 {name=l55 lab=VREF}
-C {lab_pin.sym} 2076 150 0 1 {name=l56 lab=RD5}
-C {sg13g2_pr/rhigh.sym} 2396 120 0 0 {name=R7 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 2396 90 0 1 {name=l57 lab=RD5}
-C {lab_pin.sym} 2396 150 0 1 {name=l58 lab=RD6}
-C {sg13g2_pr/rhigh.sym} 2716 120 0 0 {name=R8 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 2716 90 0 1 {name=l59 lab=RD6}
-C {lab_pin.sym} 2716 150 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3036 120 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3036 90 0 1 {name=l61 lab=VREF}
-C {lab_pin.sym} 3036 150 0 1 {name=l62 lab=VSS}
-T {VREF decoupling, 1 pF} 2996 170 0 0 0.2 0.2 {}
-T {INPUT NETWORK} 0 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 380 0 0 {name=C2 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 350 0 1 {name=l63 lab=INN}
-C {lab_pin.sym} 0 410 0 1 {name=l64 lab=VDET}
-T {Cin 5 units, bottom plates on the driven side} -40 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 485 380 0 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 485 350 0 1 {name=l65 lab=INN}
-C {lab_pin.sym} 485 410 0 1 {name=l66 lab=VDET}
-C {sg13g2_pr/cap_cmim.sym} 805 380 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 805 350 0 1 {name=l67 lab=INN}
-C {lab_pin.sym} 805 410 0 1 {name=l68 lab=VDET}
-C {sg13g2_pr/cap_cmim.sym} 1125 380 0 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1125 350 0 1 {name=l69 lab=INN}
-C {lab_pin.sym} 1125 410 0 1 {name=l70 lab=VDET}
-C {sg13g2_pr/cap_cmim.sym} 1445 380 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1445 350 0 1 {name=l71 lab=INN}
-C {lab_pin.sym} 1445 410 0 1 {name=l72 lab=VDET}
-C {sg13g2_pr/cap_cmim.sym} 1765 380 0 0 {name=C7 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1765 350 0 1 {name=l73 lab=INN}
-C {lab_pin.sym} 1765 410 0 1 {name=l74 lab=VAMP}
-T {Cf, gain 5} 1725 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2085 380 0 0 {name=C8 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2085 350 0 1 {name=l75 lab=INP}
-C {lab_pin.sym} 2085 410 0 1 {name=l76 lab=VREP}
-T {replica side matches} 2045 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2405 380 0 0 {name=C9 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2405 350 0 1 {name=l77 lab=INP}
-C {lab_pin.sym} 2405 410 0 1 {name=l78 lab=VREP}
-C {sg13g2_pr/cap_cmim.sym} 2725 380 0 0 {name=C10 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2725 350 0 1 {name=l79 lab=INP}
-C {lab_pin.sym} 2725 410 0 1 {name=l80 lab=VREP}
-C {sg13g2_pr/cap_cmim.sym} 3045 380 0 0 {name=C11 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3045 350 0 1 {name=l81 lab=INP}
-C {lab_pin.sym} 3045 410 0 1 {name=l82 lab=VREP}
-C {sg13g2_pr/cap_cmim.sym} 3365 380 0 0 {name=C12 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3365 350 0 1 {name=l83 lab=INP}
-C {lab_pin.sym} 3365 410 0 1 {name=l84 lab=VREP}
-C {sg13g2_pr/cap_cmim.sym} 3685 380 0 0 {name=C13 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3685 350 0 1 {name=l85 lab=INP}
-C {lab_pin.sym} 3685 410 0 1 {name=l86 lab=VREF}
-T {DC FEEDBACK} 0 560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M11 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l91 lab=INN}
-C {lab_pin.sym} -20 640 0 0 {name=l92 lab=GP}
-C {lab_pin.sym} 20 670 0 1 {name=l93 lab=MIDN}
-C {lab_pin.sym} 20 640 0 1 {name=l94 lab=VREF}
-T {PMOS half, IF/76 when VAMP is low (replica: 38 fingers, half length)} -40 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 692 640 0 0 {name=M12 l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 712 610 0 1 {name=l95 lab=VAMP}
-C {lab_pin.sym} 672 640 0 0 {name=l96 lab=GN}
-C {lab_pin.sym} 712 670 0 1 {name=l97 lab=MIDN}
-C {lab_pin.sym} 712 640 0 1 {name=l98 lab=VSS}
-T {NMOS half, IF/76 when VAMP is high; 100u so its replica saturates at 85 C} 652 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1429 640 0 0 {name=M13 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1449 610 0 1 {name=l99 lab=INP}
-C {lab_pin.sym} 1409 640 0 0 {name=l100 lab=GP}
-C {lab_pin.sym} 1449 670 0 1 {name=l101 lab=MIDP}
-C {lab_pin.sym} 1449 640 0 1 {name=l102 lab=VREF}
-T {same element on the replica side} 1389 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1797 640 0 0 {name=M14 l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1817 610 0 1 {name=l103 lab=VREF}
-C {lab_pin.sym} 1777 640 0 0 {name=l104 lab=GN}
-C {lab_pin.sym} 1817 670 0 1 {name=l105 lab=MIDP}
-C {lab_pin.sym} 1817 640 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2117 640 0 0 {name=M15 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2137 610 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 2097 640 0 0 {name=l108 lab=PB}
-C {lab_pin.sym} 2137 670 0 1 {name=l109 lab=GN}
-C {lab_pin.sym} 2137 640 0 1 {name=l110 lab=VDD}
-T {IF, 8-10 nA} 2077 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2437 640 0 0 {name=M16 l=50u w=11.4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2457 610 0 1 {name=l111 lab=GN}
-C {lab_pin.sym} 2417 640 0 0 {name=l112 lab=GN}
-C {lab_pin.sym} 2457 670 0 1 {name=l113 lab=VREF}
-C {lab_pin.sym} 2457 640 0 1 {name=l114 lab=VSS}
-T {gate replicas at VREF} 2397 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2757 640 0 0 {name=M17 l=10u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2777 610 0 1 {name=l115 lab=VREF}
-C {lab_pin.sym} 2737 640 0 0 {name=l116 lab=GP}
-C {lab_pin.sym} 2777 670 0 1 {name=l117 lab=GP}
-C {lab_pin.sym} 2777 640 0 1 {name=l118 lab=VREF}
-T {their currents cancel in VREF} 2717 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3098 640 0 0 {name=M18 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3118 610 0 1 {name=l119 lab=GP}
-C {lab_pin.sym} 3078 640 0 0 {name=l120 lab=IB}
-C {lab_pin.sym} 3118 670 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 3118 640 0 1 {name=l122 lab=VSS}
-T {IF, 8-10 nA} 3058 690 0 0 0.2 0.2 {}
-T {FAST SETTLE} 0 820 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M19 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l123 lab=INN}
-C {lab_pin.sym} -20 900 0 0 {name=l124 lab=SETTLEB}
-C {lab_pin.sym} 20 930 0 1 {name=l125 lab=XN}
-C {lab_pin.sym} 20 900 0 1 {name=l126 lab=XN}
-T {only PMOS diffusion on INN, well on the far side} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 512 900 0 0 {name=R9 w=0.5e-6 l=49.66e-6 model=rhigh body=VSS spiceprefix=X b=67 m=1}
-C {lab_pin.sym} 512 870 0 1 {name=l127 lab=XN}
-C {lab_pin.sym} 512 930 0 1 {name=l128 lab=VAMP}
-T {11M across Cf in SETTLE, 4.5 us; the loop keeps its listening beta} 472 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1186 900 0 0 {name=M20 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1206 870 0 1 {name=l129 lab=INP}
-C {lab_pin.sym} 1166 900 0 0 {name=l130 lab=SETTLEB}
-C {lab_pin.sym} 1206 930 0 1 {name=l131 lab=VREF}
-C {lab_pin.sym} 1206 900 0 1 {name=l132 lab=VREF}
-T {holds INP at VREF, matches M19 so injection cancels; well at VREF conducts from below ground} 1146 950 0 0 0.2 0.2 {}
-T {OTA} 0 1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=M21 l=4u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} -20 1160 0 0 {name=l134 lab=PB}
-C {lab_pin.sym} 20 1190 0 1 {name=l135 lab=TAIL}
-C {lab_pin.sym} 20 1160 0 1 {name=l136 lab=VDD}
-T {tail 450 nA: recovery from overload within 5 us at slow_cold} -40 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1160 0 0 {name=M22 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1130 0 1 {name=l137 lab=TAIL}
-C {lab_pin.sym} 300 1160 0 0 {name=l138 lab=INN}
-C {lab_pin.sym} 340 1190 0 1 {name=l139 lab=D1}
-C {lab_pin.sym} 340 1160 0 1 {name=l140 lab=TAIL}
-T {input pair, large area for offset} 280 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 697 1160 0 0 {name=M23 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 717 1130 0 1 {name=l141 lab=TAIL}
-C {lab_pin.sym} 677 1160 0 0 {name=l142 lab=INP}
-C {lab_pin.sym} 717 1190 0 1 {name=l143 lab=O1}
-C {lab_pin.sym} 717 1160 0 1 {name=l144 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1017 1160 0 0 {name=M24 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1037 1130 0 1 {name=l145 lab=D1}
-C {lab_pin.sym} 997 1160 0 0 {name=l146 lab=D1}
-C {lab_pin.sym} 1037 1190 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 1037 1160 0 1 {name=l148 lab=VSS}
-T {load mirror, long for offset} 977 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1349 1160 0 0 {name=M25 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1369 1130 0 1 {name=l149 lab=O1}
-C {lab_pin.sym} 1329 1160 0 0 {name=l150 lab=D1}
-C {lab_pin.sym} 1369 1190 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 1369 1160 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1669 1160 0 0 {name=C16 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1669 1130 0 1 {name=l153 lab=O1}
-C {lab_pin.sym} 1669 1190 0 1 {name=l154 lab=VAMP}
-T {Miller 1 pF, loop crossover 120-160 kHz} 1629 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=M26 l=8u w=10.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1130 0 1 {name=l155 lab=VAMP}
-C {lab_pin.sym} 2080 1160 0 0 {name=l156 lab=O1}
-C {lab_pin.sym} 2120 1190 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 2120 1160 0 1 {name=l158 lab=VSS}
-T {second stage 600 nA, ratio 2.67 to M25} 2060 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2522 1160 0 0 {name=M27 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2542 1130 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 2502 1160 0 0 {name=l160 lab=PB}
-C {lab_pin.sym} 2542 1190 0 1 {name=l161 lab=VAMP}
-C {lab_pin.sym} 2542 1160 0 1 {name=l162 lab=VDD}
-T {output source 600 nA} 2482 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2842 1160 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2862 1130 0 1 {name=l163 lab=O1}
-C {lab_pin.sym} 2822 1160 0 0 {name=l164 lab=PD}
-C {lab_pin.sym} 2862 1190 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 2862 1160 0 1 {name=l166 lab=VSS}
-T {parks the second stage off} 2802 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3162 1160 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3182 1130 0 1 {name=l167 lab=VAMP}
-C {lab_pin.sym} 3142 1160 0 0 {name=l168 lab=PD}
-C {lab_pin.sym} 3182 1190 0 1 {name=l169 lab=VSS}
-C {lab_pin.sym} 3182 1160 0 1 {name=l170 lab=VSS}
-T {parks VAMP low} 3122 1210 0 0 0.2 0.2 {}
+N -300 0 -80 0 {}
+N -300 900 -80 900 {}
+N -300 1200 1580 1200 {}
+N -300 2300 1440 2300 {}
+N -200 450 -120 450 {}
+N -150 1440 100 1440 {}
+N -120 100 -120 450 {}
+N -120 450 -120 800 {}
+N -80 0 -80 70 {}
+N -80 0 -60 0 {}
+N -80 100 -60 100 {}
+N -80 130 -80 450 {}
+N -80 450 -80 770 {}
+N -80 450 0 450 {}
+N -80 800 -60 800 {}
+N -80 830 -80 900 {}
+N -80 900 -60 900 {}
+N -60 0 -60 100 {}
+N -60 0 270 0 {}
+N -60 800 -60 900 {}
+N -60 900 270 900 {}
+N 100 1440 100 1470 {}
+N 100 1440 340 1440 {}
+N 100 1530 100 1560 {}
+N 100 1560 100 1590 {}
+N 100 1560 300 1560 {}
+N 100 1650 100 1800 {}
+N 100 1800 300 1800 {}
+N 150 450 230 450 {}
+N 230 100 230 450 {}
+N 230 450 230 800 {}
+N 230 1785 280 1785 {}
+N 270 0 270 70 {}
+N 270 0 290 0 {}
+N 270 100 290 100 {}
+N 270 130 270 450 {}
+N 270 450 270 770 {}
+N 270 450 350 450 {}
+N 270 800 290 800 {}
+N 270 830 270 900 {}
+N 270 900 290 900 {}
+N 280 1740 280 1785 {}
+N 280 1740 300 1740 {}
+N 290 0 290 100 {}
+N 290 0 980 0 {}
+N 290 800 290 900 {}
+N 290 900 620 900 {}
+N 300 1560 300 1590 {}
+N 300 1560 340 1560 {}
+N 300 1620 320 1620 {}
+N 300 1650 300 1690 {}
+N 300 1690 300 1710 {}
+N 300 1770 300 1800 {}
+N 300 1800 560 1800 {}
+N 320 1620 320 1670 {}
+N 320 1670 380 1670 {}
+N 340 1440 340 1470 {}
+N 340 1440 580 1440 {}
+N 340 1530 340 1560 {}
+N 340 1560 560 1560 {}
+N 500 500 620 500 {}
+N 560 1560 560 1590 {}
+N 560 1560 580 1560 {}
+N 560 1620 580 1620 {}
+N 560 1650 560 1670 {}
+N 560 1670 560 1680 {}
+N 560 1670 580 1670 {}
+N 560 1680 560 1695 {}
+N 560 1695 560 1710 {}
+N 560 1770 560 1800 {}
+N 560 1800 700 1800 {}
+N 580 700 580 800 {}
+N 580 700 620 700 {}
+N 580 1440 580 1470 {}
+N 580 1440 820 1440 {}
+N 580 1530 580 1560 {}
+N 580 1560 820 1560 {}
+N 580 1620 580 1670 {}
+N 620 500 620 700 {}
+N 620 500 760 500 {}
+N 620 700 620 770 {}
+N 620 800 640 800 {}
+N 620 830 620 900 {}
+N 620 900 640 900 {}
+N 640 800 640 900 {}
+N 640 900 760 900 {}
+N 760 500 760 770 {}
+N 760 500 860 500 {}
+N 760 800 780 800 {}
+N 760 830 760 900 {}
+N 760 900 780 900 {}
+N 780 800 780 900 {}
+N 780 900 980 900 {}
+N 820 1440 820 1470 {}
+N 820 1440 1060 1440 {}
+N 820 1530 820 1560 {}
+N 820 1560 1060 1560 {}
+N 860 500 860 800 {}
+N 860 800 940 800 {}
+N 940 100 940 170 {}
+N 940 170 980 170 {}
+N 980 0 980 70 {}
+N 980 0 1000 0 {}
+N 980 100 1000 100 {}
+N 980 130 980 170 {}
+N 980 170 980 300 {}
+N 980 300 980 400 {}
+N 980 300 1120 300 {}
+N 980 400 980 620 {}
+N 980 400 1100 400 {}
+N 980 650 1000 650 {}
+N 980 680 980 725 {}
+N 980 725 980 770 {}
+N 980 800 1000 800 {}
+N 980 830 980 900 {}
+N 980 900 1000 900 {}
+N 1000 0 1000 100 {}
+N 1000 0 1120 0 {}
+N 1000 650 1000 800 {}
+N 1000 800 1000 900 {}
+N 1000 900 1620 900 {}
+N 1060 1440 1060 1470 {}
+N 1060 1530 1060 1560 {}
+N 1060 1560 1300 1560 {}
+N 1100 400 1200 400 {}
+N 1120 0 1120 70 {}
+N 1120 0 1140 0 {}
+N 1120 100 1140 100 {}
+N 1120 130 1120 300 {}
+N 1140 0 1140 100 {}
+N 1140 0 1620 0 {}
+N 1300 1560 1420 1560 {}
+N 1440 1960 1440 2300 {}
+N 1440 1960 1460 1960 {}
+N 1440 2300 1460 2300 {}
+N 1460 1500 1460 1530 {}
+N 1460 1500 1480 1500 {}
+N 1460 1560 1480 1560 {}
+N 1460 1590 1460 1760 {}
+N 1460 1760 1460 1880 {}
+N 1460 1880 1460 1930 {}
+N 1460 1880 1580 1880 {}
+N 1460 1990 1460 2300 {}
+N 1460 2300 1700 2300 {}
+N 1480 200 1540 200 {}
+N 1480 390 1620 390 {}
+N 1480 600 1540 600 {}
+N 1480 1500 1480 1560 {}
+N 1480 1500 1580 1500 {}
+N 1500 1960 1580 1960 {}
+N 1540 200 1620 200 {}
+N 1540 600 1620 600 {}
+N 1580 220 1580 300 {}
+N 1580 220 1620 220 {}
+N 1580 480 1580 560 {}
+N 1580 560 1620 560 {}
+N 1580 1200 1580 1370 {}
+N 1580 1200 1600 1200 {}
+N 1580 1400 1600 1400 {}
+N 1580 1430 1580 1500 {}
+N 1580 1500 1620 1500 {}
+N 1580 1880 1580 1960 {}
+N 1580 1960 1660 1960 {}
+N 1600 1200 1600 1400 {}
+N 1600 1200 1920 1200 {}
+N 1620 0 1620 70 {}
+N 1620 0 1640 0 {}
+N 1620 100 1640 100 {}
+N 1620 130 1620 200 {}
+N 1620 200 1620 220 {}
+N 1620 220 1620 270 {}
+N 1620 300 1700 300 {}
+N 1620 330 1620 390 {}
+N 1620 390 1620 400 {}
+N 1620 400 1620 450 {}
+N 1620 400 1640 400 {}
+N 1620 480 1640 480 {}
+N 1620 510 1620 560 {}
+N 1620 560 1620 600 {}
+N 1620 600 1620 650 {}
+N 1620 680 1640 680 {}
+N 1620 710 1620 900 {}
+N 1620 900 1640 900 {}
+N 1620 1500 1680 1500 {}
+N 1640 0 1640 100 {}
+N 1640 0 2120 0 {}
+N 1640 400 1640 480 {}
+N 1640 680 1640 900 {}
+N 1640 900 1700 900 {}
+N 1680 1500 1680 1560 {}
+N 1680 1500 1700 1500 {}
+N 1680 1560 1700 1560 {}
+N 1700 300 1700 900 {}
+N 1700 900 2120 900 {}
+N 1700 1500 1700 1530 {}
+N 1700 1590 1700 1640 {}
+N 1700 1640 1700 1760 {}
+N 1700 1640 1800 1640 {}
+N 1700 1760 1700 1840 {}
+N 1700 1840 1700 1930 {}
+N 1700 1840 1840 1840 {}
+N 1700 1960 1720 1960 {}
+N 1700 1990 1700 2300 {}
+N 1700 2300 1720 2300 {}
+N 1720 1960 1720 2300 {}
+N 1720 2300 1780 2300 {}
+N 1780 2000 1780 2030 {}
+N 1780 2000 1840 2000 {}
+N 1780 2060 1800 2060 {}
+N 1780 2090 1780 2300 {}
+N 1780 2300 1800 2300 {}
+N 1800 1700 1800 1720 {}
+N 1800 1720 1920 1720 {}
+N 1800 2060 1800 2300 {}
+N 1800 2300 1920 2300 {}
+N 1840 1840 1840 1960 {}
+N 1840 1960 1840 2000 {}
+N 1840 1960 1880 1960 {}
+N 1920 1200 1920 1370 {}
+N 1920 1200 1940 1200 {}
+N 1920 1400 1940 1400 {}
+N 1920 1430 1920 1720 {}
+N 1920 1720 1920 1800 {}
+N 1920 1800 1920 1930 {}
+N 1920 1800 2080 1800 {}
+N 1920 1960 1940 1960 {}
+N 1920 1990 1920 2300 {}
+N 1920 2300 1940 2300 {}
+N 1940 1200 1940 1400 {}
+N 1940 1200 3900 1200 {}
+N 1940 1960 1940 2300 {}
+N 1940 2300 2080 2300 {}
+N 2080 1800 2080 2030 {}
+N 2080 1800 2200 1800 {}
+N 2080 2060 2100 2060 {}
+N 2080 2090 2080 2300 {}
+N 2080 2300 2100 2300 {}
+N 2100 2060 2100 2300 {}
+N 2100 2300 3900 2300 {}
+N 2120 0 2120 70 {}
+N 2120 0 2140 0 {}
+N 2120 100 2140 100 {}
+N 2120 130 2120 145 {}
+N 2120 145 2120 160 {}
+N 2120 220 2120 235 {}
+N 2120 235 2120 250 {}
+N 2120 310 2120 325 {}
+N 2120 325 2120 340 {}
+N 2120 400 2120 415 {}
+N 2120 415 2120 430 {}
+N 2120 490 2120 505 {}
+N 2120 505 2120 520 {}
+N 2120 580 2120 595 {}
+N 2120 595 2120 610 {}
+N 2120 595 2900 595 {}
+N 2120 670 2120 685 {}
+N 2120 685 2120 700 {}
+N 2120 760 2120 775 {}
+N 2120 775 2120 790 {}
+N 2120 850 2120 900 {}
+N 2120 900 2900 900 {}
+N 2140 0 2140 100 {}
+N 2140 0 3900 0 {}
+N 2450 1440 2700 1440 {}
+N 2700 1440 2700 1470 {}
+N 2700 1440 2940 1440 {}
+N 2700 1530 2700 1560 {}
+N 2700 1560 2700 1590 {}
+N 2700 1560 2900 1560 {}
+N 2700 1650 2700 1800 {}
+N 2700 1800 2900 1800 {}
+N 2830 1785 2880 1785 {}
+N 2880 1740 2880 1785 {}
+N 2880 1740 2900 1740 {}
+N 2900 595 2900 840 {}
+N 2900 595 3000 595 {}
+N 2900 900 3900 900 {}
+N 2900 1560 2900 1590 {}
+N 2900 1560 2940 1560 {}
+N 2900 1620 2920 1620 {}
+N 2900 1650 2900 1690 {}
+N 2900 1690 2900 1710 {}
+N 2900 1770 2900 1800 {}
+N 2900 1800 3160 1800 {}
+N 2920 1620 2920 1670 {}
+N 2920 1670 2980 1670 {}
+N 2940 1440 2940 1470 {}
+N 2940 1440 3180 1440 {}
+N 2940 1530 2940 1560 {}
+N 2940 1560 3160 1560 {}
+N 3160 1560 3160 1590 {}
+N 3160 1560 3180 1560 {}
+N 3160 1620 3180 1620 {}
+N 3160 1650 3160 1800 {}
+N 3160 1800 3180 1800 {}
+N 3180 1440 3180 1470 {}
+N 3180 1440 3420 1440 {}
+N 3180 1530 3180 1560 {}
+N 3180 1560 3420 1560 {}
+N 3180 1620 3180 1800 {}
+N 3180 1800 3300 1800 {}
+N 3420 1440 3420 1470 {}
+N 3420 1440 3660 1440 {}
+N 3420 1530 3420 1560 {}
+N 3420 1560 3660 1560 {}
+N 3660 1440 3660 1470 {}
+N 3660 1530 3660 1560 {}
+N 3660 1560 3700 1560 {}
+N 3700 1560 3760 1560 {}
+C {iopin.sym} -300 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -300 900 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -200 450 0 0 {name=p3 lab=PD}
+C {ipin.sym} 150 450 0 0 {name=p4 lab=SETTLE}
+C {ipin.sym} -150 1440 0 0 {name=p5 lab=VDET}
+C {ipin.sym} 2450 1440 0 0 {name=p6 lab=VREP}
+C {opin.sym} 2200 1800 0 0 {name=p7 lab=VAMP}
+C {opin.sym} 3000 595 0 0 {name=p8 lab=VREF}
+C {ipin.sym} 500 500 0 0 {name=p9 lab=IB}
+C {lab_pin.sym} -300 1200 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -300 2300 0 0 {name=l2 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=M1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 800 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 450 0 1 {name=l3 lab=PDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 100 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 350 450 0 1 {name=l4 lab=SETTLEB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 800 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 800 0 0 {name=l5 lab=PD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 650 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 650 0 0 {name=l6 lab=PDB}
+C {lab_wire.sym} 980 725 0 0 {name=l7 lab=PBN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 100 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 100 0 0 {name=l8 lab=PDB}
+C {lab_pin.sym} 1200 400 0 1 {name=l9 lab=PB}
+C {lab_wire.sym} 1100 400 0 0 {name=l10 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=M15 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 100 0 0 {name=l11 lab=PB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=50u w=11.4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 200 0 0 {name=l12 lab=GN}
+C {lab_wire.sym} 1540 200 0 0 {name=l13 lab=GN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M17 l=10u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 390 0 0 {name=l14 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 680 0 0 {name=M18 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 680 0 0 {name=l15 lab=IB}
+C {lab_pin.sym} 1480 600 0 0 {name=l16 lab=GP}
+C {lab_wire.sym} 1540 600 0 0 {name=l17 lab=GP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 100 0 0 {name=l18 lab=PD}
+C {sg13g2_pr/rhigh.sym} 2120 190 0 0 {name=R1 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 145 0 0 {name=l19 lab=RT}
+C {sg13g2_pr/rhigh.sym} 2120 280 0 0 {name=R2 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 235 0 0 {name=l20 lab=RD1}
+C {sg13g2_pr/rhigh.sym} 2120 370 0 0 {name=R3 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 325 0 0 {name=l21 lab=RD2}
+C {sg13g2_pr/rhigh.sym} 2120 460 0 0 {name=R4 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 415 0 0 {name=l22 lab=RD3}
+C {sg13g2_pr/rhigh.sym} 2120 550 0 0 {name=R5 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 505 0 0 {name=l23 lab=RD4}
+C {sg13g2_pr/rhigh.sym} 2120 640 0 0 {name=R6 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 595 0 0 {name=l24 lab=VREF}
+C {sg13g2_pr/rhigh.sym} 2120 730 0 0 {name=R7 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 685 0 0 {name=l25 lab=RD5}
+C {sg13g2_pr/rhigh.sym} 2120 820 0 0 {name=R8 w=0.5e-6 l=29e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {lab_wire.sym} 2120 775 0 0 {name=l26 lab=RD6}
+C {sg13g2_pr/cap_cmim.sym} 2900 870 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1500 2 0 {name=C2 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 1500 2 0 {name=C3 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 1500 2 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 1500 2 0 {name=C5 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 1500 2 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1620 0 0 {name=C7 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 1620 0 0 {name=M11 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1620 0 0 {name=l27 lab=GP}
+C {lab_pin.sym} 380 1670 0 1 {name=l28 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1740 2 0 {name=M12 l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1740 0 1 {name=l29 lab=GN}
+C {lab_pin.sym} 230 1785 0 0 {name=l30 lab=VSS}
+C {lab_wire.sym} 300 1690 0 1 {name=l31 lab=MIDN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1620 0 0 {name=M19 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1620 0 0 {name=l32 lab=SETTLEB}
+C {sg13g2_pr/rhigh.sym} 560 1740 0 0 {name=R9 w=0.5e-6 l=49.66e-6 model=rhigh body=VSS spiceprefix=X b=67 m=1}
+C {lab_wire.sym} 560 1695 0 0 {name=l33 lab=XN}
+C {lab_pin.sym} 700 1800 0 1 {name=l34 lab=VAMP}
+C {lab_wire.sym} 1300 1560 0 0 {name=l35 lab=INN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1400 0 0 {name=M21 l=4u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 1400 0 0 {name=l36 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1560 0 0 {name=M22 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 1560 0 1 {name=M23 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 1560 0 1 {name=l37 lab=INP}
+C {lab_wire.sym} 1620 1500 0 0 {name=l38 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1960 0 1 {name=M24 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1960 0 0 {name=M25 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1460 1760 0 0 {name=l39 lab=D1}
+C {lab_wire.sym} 1700 1760 0 0 {name=l40 lab=O1}
+C {sg13g2_pr/cap_cmim.sym} 1800 1670 0 0 {name=C16 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1400 0 0 {name=M27 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 1400 0 0 {name=l41 lab=PB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1960 0 0 {name=M26 l=8u w=10.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2060 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 2060 0 0 {name=l42 lab=PD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 2060 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 2060 0 0 {name=l43 lab=PD}
+C {sg13g2_pr/cap_cmim.sym} 2700 1500 2 0 {name=C8 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2940 1500 2 0 {name=C9 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3180 1500 2 0 {name=C10 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3420 1500 2 0 {name=C11 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3660 1500 2 0 {name=C12 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1620 0 0 {name=C13 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1620 0 0 {name=M13 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 1620 0 0 {name=l44 lab=GP}
+C {lab_pin.sym} 2980 1670 0 1 {name=l45 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 1740 2 0 {name=M14 l=100u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 1740 0 1 {name=l46 lab=GN}
+C {lab_pin.sym} 2830 1785 0 0 {name=l47 lab=VSS}
+C {lab_wire.sym} 2900 1690 0 1 {name=l48 lab=MIDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 1620 0 0 {name=M20 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 1620 0 0 {name=l49 lab=SETTLEB}
+C {lab_pin.sym} 3300 1800 0 1 {name=l50 lab=VREF}
+C {lab_pin.sym} 3760 1560 0 1 {name=l51 lab=INP}
+C {lab_wire.sym} 3700 1560 0 0 {name=l52 lab=INP}
+T {CONTROL} -160 -110 0 0 0.3 0.3 {}
+T {power-down inverter, 1u PMOS leaks 20x less at 85 C;} -160 -70 0 0 0.2 0.2 {}
+T {shortest NMOS leaks least} -160 -50 0 0 0.2 0.2 {}
+T {settle inverter} 190 860 0 0 0.2 0.2 {}
+T {BIAS} 460 -110 0 0 0.3 0.3 {}
+T {IB sink, 100 nA} 480 880 0 0 0.2 0.2 {}
+T {parks IB low} 700 560 0 0 0.2 0.2 {}
+T {100 nA to the PMOS diode} 1040 840 0 0 0.2 0.2 {}
+T {opens in power-down,} 1040 600 0 0 0.2 0.2 {}
+T {M7 leaks 10 nA at 85 C} 1040 620 0 0 0.2 0.2 {}
+T {PMOS bias diode} 900 -60 0 0 0.2 0.2 {}
+T {parks PMOS gates high} 1060 -30 0 0 0.2 0.2 {}
+T {PSEUDO-RESISTOR GATES} 1460 -110 0 0 0.3 0.3 {}
+T {IF, 8-10 nA} 1740 60 0 0 0.2 0.2 {}
+T {gate replicas at VREF:} 1740 280 0 0 0.2 0.2 {}
+T {their currents cancel in VREF} 1740 300 0 0 0.2 0.2 {}
+T {IF, 8-10 nA} 1740 760 0 0 0.2 0.2 {}
+T {REFERENCE} 2040 -110 0 0 0.3 0.3 {}
+T {divider header} 2180 10 0 0 0.2 0.2 {}
+T {VREF = 3/8 VDD; 1.5M recharges INP in SETTLE} 2240 110 0 0 0.2 0.2 {}
+T {VREF decoupling, 1 pF} 2940 660 0 0 0.2 0.2 {}
+T {INPUT AND FEEDBACK} -100 1340 0 0 0.3 0.3 {}
+T {Cin 5 units, bottom plates on the driven side} 200 1380 0 0 0.2 0.2 {}
+T {Cf, gain 5} -40 1680 0 0 0.2 0.2 {}
+T {M11: PMOS half, IF/76 when VAMP is low (replica: 38 fingers, half length)} 0 1880 0 0 0.2 0.2 {}
+T {M12: NMOS half, IF/76 when VAMP is high; 100u so its replica saturates at 85 C} 0 1900 0 0 0.2 0.2 {}
+T {M19: only PMOS diffusion on INN, well on the far side} 0 1940 0 0 0.2 0.2 {}
+T {R9: 11M across Cf in SETTLE, 4.5 us; the loop keeps its listening beta} 0 1960 0 0 0.2 0.2 {}
+T {OTA} 1400 1300 0 0 0.3 0.3 {}
+T {tail 450 nA: recovery from overload} 1620 1330 0 0 0.2 0.2 {}
+T {within 5 us at slow_cold} 1620 1350 0 0 0.2 0.2 {}
+T {input pair,} 1480 1620 0 0 0.2 0.2 {}
+T {large area} 1480 1640 0 0 0.2 0.2 {}
+T {for offset} 1480 1660 0 0 0.2 0.2 {}
+T {load mirror,} 1380 2060 0 0 0.2 0.2 {}
+T {long for offset} 1380 2080 0 0 0.2 0.2 {}
+T {Miller 1 pF, loop crossover} 1960 1620 0 0 0.2 0.2 {}
+T {120-160 kHz} 1960 1640 0 0 0.2 0.2 {}
+T {second stage 600 nA,} 1980 1900 0 0 0.2 0.2 {}
+T {ratio 2.67 to M25} 1980 1920 0 0 0.2 0.2 {}
+T {output source 600 nA} 1960 1330 0 0 0.2 0.2 {}
+T {parks the second} 1730 2160 0 0 0.2 0.2 {}
+T {stage off} 1730 2180 0 0 0.2 0.2 {}
+T {parks VAMP low} 2000 2160 0 0 0.2 0.2 {}
+T {REPLICA INPUT} 2500 1340 0 0 0.3 0.3 {}
+T {the replica side matches the input side} 2800 1380 0 0 0.2 0.2 {}
+T {to VREF} 2660 1680 0 0 0.2 0.2 {}
+T {M13, M14: the same pseudo-resistor on the replica side} 2700 1880 0 0 0.2 0.2 {}
+T {M20: holds INP at VREF, matches M19 so injection cancels;} 2700 1900 0 0 0.2 0.2 {}
+T {well at VREF conducts from below ground} 2700 1920 0 0 0.2 0.2 {}
