@@ -723,7 +723,6 @@ T {one unit each, 100 nA; L=10u holds it within 1.5%} 3240 -50 0 0 0.2 0.2 {}
 T {long lines to the blocks} 3360 860 0 0 0.2 0.2 {}
 T {CORE} 100 -120 0 0 0.3 0.3 {}
 T {DETECTOR} 40 1010 0 0 0.3 0.3 {}
-T {the copy of vgp against a replica of M2 and R} 40 1050 0 0 0.2 0.2 {}
 T {copy, 0.3 unit} 240 1180 0 0 0.2 0.2 {}
 T {throttles the copy} 240 1480 0 0 0.2 0.2 {}
 T {below about 0.8 V} 240 1500 0 0 0.2 0.2 {}
@@ -745,6 +744,6 @@ T {BIAS_OK low on ramps} 2780 1300 0 0 0.2 0.2 {}
 T {GATES} 3140 1010 0 0 0.3 0.3 {}
 T {sun = nok nand pdb} 3160 1060 0 0 0.2 0.2 {}
 T {BIAS_OK = nok nor PD} 3660 1060 0 0 0.2 0.2 {}
-T {wire} 3340 2180 0 0 0.2 0.2 {}
-T {wire} 4060 2180 0 0 0.2 0.2 {}
-T {wire} 2400 2180 0 0 0.2 0.2 {}
+T {node} 3340 2180 0 0 0.2 0.2 {}
+T {node} 4060 2180 0 0 0.2 0.2 {}
+T {node} 2400 2180 0 0 0.2 0.2 {}

@@ -1,6 +1,7 @@
 import sys; sys.path.insert(0, 'xschem/draw')
 from sch import Sch, attrs_of, PR
-A = attrs_of('build/gen/bbamp_orig.sch')
+# sizes come from the schematic itself: a sizing edit there survives a redraw
+A = attrs_of('xschem/bbamp.sch')
 s = Sch()
 T1V, T1G = 0, 900          # tier 1 rails
 T2V, T2G = 1200, 2300      # tier 2 rails

@@ -1,6 +1,7 @@
 import sys; sys.path.insert(0, 'xschem/draw')
 from sch import Sch, attrs_of
-A = attrs_of('build/gen/bias_orig.sch')
+# sizes come from the schematic itself: a sizing edit there survives a redraw
+A = attrs_of('xschem/bias.sch')
 s = Sch()
 T1V, T1G = 0, 800          # tier 1 rails
 T2V, T2G = 1100, 2300      # tier 2 rails
@@ -124,7 +125,6 @@ for k in range(1, 7):
     if k > 1: s.wlabel(RX2, 1230 + 90 * k - 45, 'vd%d' % (k - 1))
 s.w(prev, (RX2, T2G)); taps[T2G].append(RX2)
 s.text(DX - 60, 1010, 'DETECTOR', 0.3)
-s.text(DX - 60, 1050, 'the copy of vgp against a replica of M2 and R')
 s.text(DX + 140, 1180, 'copy, 0.3 unit')
 s.text(DX + 140, 1480, 'throttles the copy'); s.text(DX + 140, 1500, 'below about 0.8 V')
 s.text(DX + 140, 1980, 'MND: replica of M2, half the diode width')
@@ -198,7 +198,7 @@ s.w((BX + 220, 1700), (BX + 340, 1700), (BX + 460, 1700))
 cap_down(BX + 340, 1700, 'CW10', T2G)
 s.port('opin.sym', BX + 460, 1700, 'p9', 'BIAS_OK')
 s.text(BX - 40, 1060, 'BIAS_OK = nok nor PD')
-s.text(NX + 140, 2180, 'wire'); s.text(BX + 360, 2180, 'wire'); s.text(MX + 180, 2180, 'wire')
+s.text(NX + 140, 2180, 'node'); s.text(BX + 360, 2180, 'node'); s.text(MX + 180, 2180, 'node')
 
 R = 4500
 for y, xs in taps.items():

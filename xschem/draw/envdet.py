@@ -1,6 +1,7 @@
 import sys; sys.path.insert(0, 'xschem/draw')
 from sch import Sch, attrs_of, PR
-A = attrs_of('build/gen/envdet_orig.sch')
+# sizes come from the schematic itself: a sizing edit there survives a redraw
+A = attrs_of('xschem/envdet.sch')
 s = Sch()
 VDDY, VSSY = 0, 1100
 L = -250
