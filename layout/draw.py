@@ -311,7 +311,7 @@ def bbamp(d):
     Mos(d, "pmos", 1, 20, 100.2, yp + 3.0, P, jog=1.0, gate_shift=3.0).connect("INP", "GP", "MIDP")  # M13
     tap(d, "ntap1", 122.8, yp, P, "VREF")
     for x in [126.0, 139.6]:
-        diode_stack(d, "pmos", 1, 10, 19, x, yp, P, "VREF", "GP")             # M17, 38 fingers
+        diode_stack(d, "pmos", 1, 8.5, 19, x, yp, P, "VREF", "GP")             # M17, 38 fingers
         for height in [14.0, 30.0]:
             cell = d.pcell("ntap1", w="1u", l="2u")
             d.place(cell, x - 1.6, yp + height)
@@ -341,7 +341,7 @@ def bbamp(d):
     Mos(d, "nmos", 0.3, 100, 124.6, yn, N).connect("MIDN", "GN", "VAMP")      # M12
     Mos(d, "nmos", 0.3, 100, 124.6, yn - 2.3, N, jog=1.0, gate_shift=5.0).connect("MIDP", "GN", "VREF")  # M14
     tap(d, "ptap1", 227.2, yn, N, "VSS")
-    diode_stack(d, "nmos", 0.3, 50, 38, 231.0, yn, N, "VREF", "GN")           # M16, 38 fingers
+    diode_stack(d, "nmos", 0.3, 42.5, 38, 231.0, yn, N, "VREF", "GN")           # M16, 38 fingers
     for height in [15.0, 30.0, 45.0]:
         for x in [229.4, 282.5]:
             cell = d.pcell("ptap1", w="1u", l="2u")

@@ -344,10 +344,10 @@ C {lab_pin.sym} 1200 400 0 1 {name=l9 lab=PB}
 C {lab_wire.sym} 1100 400 0 0 {name=l10 lab=PB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=M15 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l11 lab=PB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=50u w=11.4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M16 l=42.5u w=11.4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l12 lab=GN}
 C {lab_wire.sym} 1540 200 0 0 {name=l13 lab=GN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M17 l=10u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M17 l=8.5u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 390 0 0 {name=l14 lab=VREF}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 680 0 0 {name=M18 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 680 0 0 {name=l15 lab=IB}
@@ -451,8 +451,8 @@ T {VREF decoupling, 1 pF} 2940 660 0 0 0.2 0.2 {}
 T {INPUT AND FEEDBACK} -100 1340 0 0 0.3 0.3 {}
 T {Cin 5 units, bottom plates on the driven side} 200 1380 0 0 0.2 0.2 {}
 T {Cf, gain 5} -40 1680 0 0 0.2 0.2 {}
-T {M11: PMOS half, IF/76 when VAMP is low (replica: 38 fingers, half length)} 0 1880 0 0 0.2 0.2 {}
-T {M12: NMOS half, IF/76 when VAMP is high; 100u so its replica saturates at 85 C} 0 1900 0 0 0.2 0.2 {}
+T {M11: PMOS half, IF/89 when VAMP is low (replica: 38 fingers of 8.5u); f_hp <= 2 kHz at fast_hot} 0 1880 0 0 0.2 0.2 {}
+T {M12: NMOS half, IF/89 when VAMP is high (replica 42.5u); 100u so its replica saturates at 85 C} 0 1900 0 0 0.2 0.2 {}
 T {M19: only PMOS diffusion on INN, well on the far side} 0 1940 0 0 0.2 0.2 {}
 T {R9: 11M across Cf in SETTLE, 4.5 us; the loop keeps its listening beta} 0 1960 0 0 0.2 0.2 {}
 T {OTA} 1400 1300 0 0 0.3 0.3 {}

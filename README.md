@@ -28,10 +28,12 @@ window edge is a fixed multiple of R*C, independent of mobility and supply.
 | isotol_core, isotol | spice/ | the levels above, in SPICE |
 | model | model/isotol_model.sv | real-number model of the chain around the same RTL (doc/model.md) |
 
-The datasheet is doc/datasheet.md. The comparator, the logic's switch and the delay cell were
-redrawn with wires from their earlier grid schematics by the placement scripts in xschem/draw/
-(run once, reading the grid versions extracted from the history into build/gen/); the schematics
-are the sources and are edited in xschem. bias, envdet and bbamp are still grids of devices.
+The datasheet is doc/datasheet.md. All six leaf schematics were redrawn with wires from
+their earlier grid schematics by the placement scripts in xschem/draw/: the comparator, the logic's
+switch and the delay cell reading the grid versions extracted from the history into build/gen/,
+bias, envdet and bbamp reading the sizes from their own schematic. The netlists stayed the same
+device for device, and envdet and bbamp pass LVS against them. The schematics are the sources and
+are edited in xschem.
 
 ## Results
 

@@ -130,6 +130,11 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   kHz but made the operating point of the amplifier bench fail at slow_cold (Newton fell back to a
   transient operating point, which left VAMP 10 mV off), so they stay at 0.5 um and the corner is met
   with 6 Hz of margin on the schematic.
+- **A high-pass corner of 2.0009 kHz at fast_hot on the extracted amplifier** (2.0006 with its
+  fingers merged). The DC feedback's gate replicas are shorter (8.5 um for 10 um in the PMOS, 42.5
+  for 50 in the NMOS), so each element carries IF/89 in place of IF/76: 1.78 kHz at fast_hot, 0.95
+  at tt and 0.58 at slow_cold (amp bench, extracted amplifier). The same run gives 4.78 us of
+  overload recovery at slow_cold, where signoff's unmerged extraction had read 5.89 us.
 - **COMP rose in 5-5.3 ns at slow_cold** with a wider output inverter: OUT slews at the mirror
   current, and two inverters cannot sharpen it. Four inverters, each about twice the last: 0.10-0.24
   ns at the three corners and 0.10-0.21 ns at twelve crossings (comp_edge bench). A first measure read
@@ -331,3 +336,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   edges after the interferer are counted over. The stop is written with nine digits, and the edges
   after the interferer are counted over 99% of the 250 us (run of commit 01ee254; the 32 kHz run at
   -40 dBm in the same set gave no wake, two edges a period and none after it).
+
+## Schematic drawings
+- **A wire left out in a redraw.** The first wired bias drawing left MNDP's drain off the node d,
+  and xschem named the node net1. The device-by-device comparison of the netlists before and after
+  the redraw caught it, and the wire was drawn. No redraw was committed unless its netlist compared
+  identical.
