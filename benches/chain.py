@@ -25,7 +25,8 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake, delay=PATTERN_DELAY):
+def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake, delay=PATTERN_DELAY,
+               measures=()):
     start = macro.RELEASE + delay
     lines = [setting.models(), macro.netlist(setting),
              *macro.pins(setting.vdd, threshold=threshold, trim_mode=False, trim_code=code),
@@ -35,7 +36,7 @@ def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshol
              ".control", "set wr_singlescale", "set wr_vecnames", *macro.options(setting)]
     if stop_at_wake:
         lines.append(f"stop when v(wake) > {setting.vdd / 2:g}")
-    lines += [macro.transient(STEP, stop),
+    lines += [macro.transient(STEP, stop), *measures,
               f"wrdata {name}.txt v(wake) v(xchip.settle) v(xchip.comp) v(xchip.xcore.vamp) v(xchip.xcore.vdet) v(xchip.xcore.vrep)",
               "echo chain_done = 1", ".endc"]
     return "\n".join(lines), start

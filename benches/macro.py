@@ -22,10 +22,12 @@ COSIM_LOGIC = "build/logic/isotol_logic_cosim.vvp"
 # step over a clock edge and a flop lands wrong, and with reltol = 1e-3 a toggle flop toggles twice
 # on one edge. With the logic co-simulated only its boundary cells are in the matrix, and reltol
 # 1e-3 holds; chgtol stays at 1e-16, without which the bias start-up stops at slow_cold. Any XSPICE
-# device drops trtol to 1, which doubles the points: xtrtol puts the default 7 back.
+# device drops trtol to 1, which doubles the points. xtrtol sets it to 14, twice ngspice's default:
+# in a -20 dBm 32 kHz reject run at tt it takes 47 points a microsecond of interferer for 79 at 7,
+# with every COMP edge within 0.2 us of the run at 7 (doc/failures.md, Simulation).
 LOGIC_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 COSIM_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
-COSIM_CONTROL = "set xtrtol=7"
+COSIM_CONTROL = "set xtrtol=14"
 LOGIC_MAX_STEP = 1e-6
 
 

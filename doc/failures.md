@@ -198,6 +198,13 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   on their own reproduce it: with reltol = 1e-3 the two toggles changed 14 and 17 times on 9 pulses
   each, with reltol = 1e-4 (and with trtol = 1) once a pulse, as they should. The chain, window, listening
   and power-down runs use reltol = 1e-4 with chgtol = 1e-16 C, about twice the steps of the first run.
+- **A -20 dBm reject run took 23 minutes of one thread.** In overload the chain takes 79 points a
+  microsecond of interferer against 42 at -40 dBm (a 405 us run at tt, 32 kHz: 3.5 Newton iterations
+  a point in both, 23% of the points rejected). The amplifier's extraction merged like the
+  detector's (30 transistors for 109 fingers) cut the CPU time of that run by a fifth, and a
+  truncation-error tolerance of 14 (xtrtol, twice ngspice's default of 7) by another third: 47
+  points a microsecond, every COMP edge of the run within 0.2 us of the run at 7 and the same count.
+  The co-simulated chain benches all run with it.
 - **The chain's operating point failed at slow_cold with the logic co-simulated** (NaN at every
   gmin and source step). The chain runs now power the macro up from zero with PD high (uic, 0.5 us
   ramp), as a battery insertion does: no operating point is needed, and the slow_cold settle, wake and
@@ -319,6 +326,16 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   the deepest rail dip (the first counts after the reset). Like the chain's stop above, the cause is
   not found; the listening row is open (signoff/pending). The flow leaves the ports unbuffered all
   the same (13 fewer cells).
+- **The listening run with the macro powered up from zero stops as well, and so does the logic
+  alone.** With the chain's power-up (uic, PD released at 10 us) and its injected noise, the iq run
+  at tt stopped at 22.46 us, and without the noise at 18.56 us (node PD named both times). The bench
+  was then split in two runs: the macro with its logic co-simulated gives 8.08 uA at tt, and the
+  routed logic alone on transistors behind its switch, driven by the clock and by the BIAS_OK, COMP,
+  FIRE_S and FIRE_L of the first run, stops at 22.46 us too, the falling CLK edge at which the reset
+  synchroniser releases the flops. So the stop lies in the logic and its switch, not in the analog
+  blocks. The same logic deck stopped at 12.7 us with trapezoidal integration, at 16.6 us with reltol
+  1e-3, and at 22.46 us with the pins 10 mV inside the rails; no node was outside the rails 11 ns
+  before the stop. The row stays open (signoff/pending) with the estimate.
 - **SETTLE and DLY_RST dip for a few nanoseconds at PD's release.** The power switch's isolation
   gates hold them high in power-down and pass the logic's outputs as soon as PD falls, while the
   logic's rail is still coming up and its outputs are low. The settle bench read SETTLE's end at
