@@ -31,19 +31,34 @@ SILENT_LENGTH = 1.0  # s
 SILENT_STEP = 1e-6  # s, as in the long record
 # The default charge tolerance stops the bias at PD's release at fast_hot ("timestep too small").
 RELEASE_OPTIONS = ".option chgtol=1e-16"
+HOST_EDGE = 5e-9  # s, the host's PD and SETTLE falls
+EDGE_VERTICES = 10
 
 
-def blocks(setting, settle="0"):
-    """Bias, detector, amplifier and comparator, the comparator loaded by a kit inverter."""
+def blocks(setting, settle="0", comparator="loaded", supply=None):
+    """Bias, detector, amplifier and comparator ("loaded" by a kit inverter, "bare" or "none").
+
+    At rest the comparator's reference equals VAMP, so its latch sits at its trip point, and at
+    slow_cold the operating point of the four blocks fails in every stepping method; the transient one
+    that ngspice falls back on leaves the detector's bias and the amplifier far from rest. The runs
+    from rest read nothing at COMP: the small-signal run keeps the comparator's input and reference
+    without the inverter, and the detector law, which reads only VDET - VREP, leaves it out."""
+    parts = {"loaded": ["xcomp vdd 0 pd settle vamp comp ib_cmp comp", "xcomp_load comp_load comp vdd 0 sg13g2_inv_1"],
+             "bare": ["xcomp vdd 0 pd settle vamp comp ib_cmp comp"],
+             "none": ["xload_ib_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=2u"]}[comparator]
     return [setting.models(), f'.include "{setting.netlist}"', f'.include "{macro.STDCELLS}"',
-            f"vdd vdd 0 {setting.vdd}",
+            f"vdd vdd 0 {supply or setting.vdd}",
             "xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias",
             "xenvdet vdd 0 pd rfin vdet vrep ib_det envdet",
             "xbbamp vdd 0 pd settle vdet vrep vamp vref ib_amp bbamp",
-            "xcomp vdd 0 pd settle vamp comp ib_cmp comp",
-            "xcomp_load comp_load comp vdd 0 sg13g2_inv_1",
+            *parts,
             *(f"xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos w=1u l=2u" for pin in LOAD_PINS),
             f"vsettle settle_source 0 {settle}", f"rsettle settle_source settle {macro.PIN_OHMS:g}"]
+
+
+def comparator_nodeset(setting):
+    """The comparator's latch in the state that parks COMP low, as in the noise bench."""
+    return f".nodeset v(xcomp.a)={setting.vdd - 0.01:.6g} v(xcomp.b)={setting.vdd - 0.42:.6g}"
 
 
 def quiet_source():
@@ -57,8 +72,8 @@ def small_signal(setting, load_limit, name="model_small_signal"):
     """Rest levels, the drain-to-VDET transimpedance, the amplifier's and the reference's responses,
     the noise at VDET and at VAMP, and the load's DC curve, with a current probe at the detector's drain."""
     deck = "\n".join([
-        *blocks(setting), "vpd pd 0 0", *quiet_source(),
-        "iprobe xenvdet.d 0 dc 0 ac 1",
+        *blocks(setting, comparator="bare"), "vpd pd 0 0", *quiet_source(),
+        "iprobe xenvdet.d 0 dc 0 ac 1", comparator_nodeset(setting),
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op", "let vamp_rest = v(vamp)", "let vref_rest = v(vref)", "print vamp_rest vref_rest",
         "ac dec 40 100 10meg",
@@ -76,7 +91,7 @@ def small_signal(setting, load_limit, name="model_small_signal"):
         f"dc iprobe 0 {load_limit:.6g} {load_limit / 100:.6g}",
         "let step = v(vrep) - v(vdet)", f"wrdata {name}_load_coarse.txt step",
         "echo small_signal_done = 1", ".endc"])
-    found = run(setting, name, deck, wanted=("vamp_rest", "vref_rest", "small_signal_done"))
+    found = run(setting, name, deck, wanted=("vamp_rest", "vref_rest", "small_signal_done"), operating_point=True)
     files = {part: waves(setting.folder / f"{name}_{part}.txt")
              for part in ("ac", "detector_noise", "amplifier_noise", "load_fine", "load_coarse")}
     fine, coarse = files.pop("load_fine"), files.pop("load_coarse")
@@ -101,10 +116,19 @@ def amplifier_response(setting, moderate, name="model_amplifier"):
         f"meas tran vamp_late avg v(vamp) from={stop - 2e-6:g} to={stop + 2e-6:g}",
         "meas tran vamp_high max v(vamp) from=155u to=170u",
         "meas tran vamp_low min v(vamp) from=190u to=210u", ".endc"])
-    found = run(setting, name, deck, wanted=("vamp_before", "vamp_early", "vamp_late", "vamp_high", "vamp_low"))
+    found = run(setting, name, deck, wanted=("vamp_before", "vamp_early", "vamp_late", "vamp_high", "vamp_low"),
+                operating_point=True)
     step = (found["vamp_early"] + found["vamp_late"]) / 2 - found["vamp_before"]
     slope = (found["vamp_late"] - found["vamp_early"]) / (stop - start)
     return step, slope, found["vamp_high"], found["vamp_low"]
+
+
+def check_feedback_step(step):
+    """The moderate step is sized from the small-signal gain; one far from FEEDBACK_STEP means that the
+    small-signal run missed the circuit's rest."""
+    if not FEEDBACK_STEP / 2 < step < 2 * FEEDBACK_STEP:
+        raise BenchError(f"model: the moderate step at VAMP is {step * 1e3:.4g} mV, not about "
+                         f"{FEEDBACK_STEP * 1e3:.4g} mV: the small-signal run does not describe the circuit")
 
 
 def comparator_trips(setting, rest, name="model_comparator"):
@@ -168,7 +192,7 @@ def detector_law(setting, reference, load, name="model_law"):
     stop = first + len(amplitudes) * length
     resistance, inductance = rf_level.output_impedance()
     deck = "\n".join([
-        *blocks(setting), "vpd pd 0 0",
+        *blocks(setting, comparator="none"), "vpd pd 0 0",
         "vlevel level 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in corners) + ")",
         f"bcarrier carrier 0 v = v(level) * sin({2 * math.pi * rf_level.CARRIER_HZ:.9g} * time)",
         f"rsource carrier rfin_1 {resistance:.6g}", f"lsource rfin_1 rfin {inductance:.6g}",
@@ -178,7 +202,7 @@ def detector_law(setting, reference, load, name="model_law"):
           f"to={first + (index + 1) * length:.9g}" for index in range(len(amplitudes))),
         ".endc"])
     wanted = ["rest", *(f"level_{index}" for index in range(len(amplitudes)))]
-    found = run(setting, name, deck, wanted=wanted)
+    found = run(setting, name, deck, wanted=wanted, operating_point=True)
     steps = np.array([found[f"level_{index}"] - found["rest"] for index in range(len(amplitudes))])
     if np.any(steps <= 0) or np.any(np.diff(steps) <= 0):
         raise BenchError(f"detector law: the drain steps do not rise with the carrier ({steps})")
@@ -224,6 +248,7 @@ def parameters(setting, carrier, report=print):
 
     moderate = FEEDBACK_STEP / (gain * abs(impedance[0]))
     feedback_step, feedback_slope, vamp_high, vamp_low = amplifier_response(setting, moderate)
+    check_feedback_step(feedback_step)
     feedback_voltage = model_fit.feedback_voltage(-feedback_slope, feedback_step, high_tau)
     hysteresis, offset = comparator_trips(setting, found["vamp_rest"])
     short_delay, short_span, long_delay, long_span = delays(setting)
@@ -276,7 +301,8 @@ def write_parameters(path, values, extras, setting):
     """The model's parameter include, with the bench's own values (carrier, trim code) as defines."""
     entries = [f"  .{name}({value:.9g})" for name, value in values.items()]
     lines = [f"// Generated by benches/model.py from block runs at {setting.corner} "
-             f"({setting.vdd:g} V, {setting.temp:g} C, schematic; make model-parameters keeps the tt run's); not edited by hand.",
+             f"({setting.vdd:g} V, {setting.temp:g} C, the netlists signoff gave the bench; make model-parameters keeps the tt run's); "
+             "not edited by hand.",
              "`define ISOTOL_PARAMETERS \\", ", \\\n".join(entries)]
     lines += [f"`define ISOTOL_{name} {value:.9g}" for name, value in extras.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -284,17 +310,29 @@ def write_parameters(path, values, extras, setting):
 
 # TRANSISTORS AND MODEL
 
+def host_fall(time, high, low):
+    """A host pin that rises with the supply's ramp and falls at time, as PWL points. The fall is
+    written with a vertex every 0.5 ns: taken in one step of the transient, PD's fall stopped the run
+    at fast_hot with "timestep too small" (a NaN in the Newton solution while the PD inverters switch)."""
+    points = [(0.0, 0.0), (macro.POWER_RAMP, high)] + [(time + HOST_EDGE * index / EDGE_VERTICES, high + (low - high) * index / EDGE_VERTICES)
+                              for index in range(EDGE_VERTICES + 1)]
+    return "pwl(" + " ".join(f"{when:.12g} {level:.6g}" for when, level in points) + ")"
+
+
 def transistor_envelope(setting, amplitude, name="model_transistors"):
-    """VAMP with the -40 dBm pattern on bias, detector, amplifier and comparator, SETTLE from the bench."""
+    """VAMP with the -40 dBm pattern on bias, detector, amplifier and comparator, SETTLE from the bench.
+
+    As in the chain benches the blocks are powered up from zero with PD high (uic): at slow_cold the
+    operating point with PD high fails in every stepping method and so does the transient one."""
     stop = PATTERN_START + PATTERN_PERIODS / PATTERN_HZ
     high, low = setting.vdd - 0.01, 0.01  # the host's levels, 10 mV inside the rails
     deck = "\n".join([
-        *blocks(setting, settle=f"pwl(0 {high:g} {SETTLE_END:g} {high:g} {SETTLE_END + 5e-9:g} {low:g})"),
-        f"vpd_source pd_source 0 pwl(0 {high:g} {macro.RELEASE:g} {high:g} {macro.RELEASE + 5e-9:g} {low:g})",
+        *blocks(setting, settle=host_fall(SETTLE_END, high, low), supply=f"pwl(0 0 {macro.POWER_RAMP:g} {setting.vdd:g})"),
+        f"vpd_source pd_source 0 {host_fall(macro.RELEASE, high, low)}",
         f"rpd pd_source pd {macro.PIN_OHMS:g}",
         *macro.envelope_rf(amplitude, PATTERN_START, PATTERN_HZ, stop), RELEASE_OPTIONS,
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {chain.STEP:g} {stop:g} 0 1u", f"wrdata {name}.txt v(vamp) v(comp)", "echo envelope_done = 1", ".endc"])
+        f"tran {chain.STEP:g} {stop:g} 0 1u uic", f"wrdata {name}.txt v(vamp) v(comp)", "echo envelope_done = 1", ".endc"])
     run(setting, name, deck, wanted=("envelope_done",))
     return waves(setting.folder / f"{name}.txt")
 

@@ -113,7 +113,8 @@ def fit_square_law(amplitude, current, weight=None):
 
 def load_current(step, conductance, limiter_current, limiter_voltage):
     step = np.asarray(step, float)
-    return conductance * step + limiter_current * np.expm1(step / limiter_voltage)
+    with np.errstate(over="ignore"):  # an infinite current beyond the limiter is still above any target
+        return conductance * step + limiter_current * np.expm1(step / limiter_voltage)
 
 
 def load_slope(step, conductance, limiter_current, limiter_voltage):

@@ -236,6 +236,26 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   reset has a real edge.
 - **A 2 us model step lost 5% of the comparator's edges** in a -20 dBm record of random envelopes
   (1873 rises in 1981 periods, against 1983 at 1 us). The record runs at 1 us.
+- **The feedback element's fall read negative again at slow_cold** (sign-off run before this fix:
+  fall -4.77 V/s, step 676 mV). The cause was not the fall's window: the small-signal run's operating
+  point had failed and ngspice had fallen back to a transient one, which left the detector's bias at
+  0.107 V (0.371 V at rest) and the amplifier's inputs near 0.9 V with its input pair off. The gain
+  read at 14 kHz was 0.02, so the moderate step's current was 42.5 uA where about 0.13 uA gives
+  0.2 V, and VAMP sat at its upper limit. At rest the comparator's reference equals VAMP, so its
+  latch sits at its trip point, and with the comparator on VAMP every stepping method failed (with
+  the comparator or the amplifier left out, the same point converges at once; a nodeset on the latch
+  converged in one netlist order and failed in the next, and an .ic on it did not help the law's
+  run). The runs from rest read nothing at COMP: the small-signal run now keeps the comparator's
+  input and reference but not the inverter on COMP, with the latch set to the state that parks COMP
+  low; the detector law, which reads only VDET - VREP, runs without the comparator. Both refuse a
+  fallen-back operating point, as the amplifier's run does, and a moderate step outside 0.1-0.4 V
+  stops the bench.
+- **The transistor run stopped at PD's release at fast_hot** ("timestep too small" at xbias.vgn,
+  1.5 ns into PD's 5 ns fall, with chgtol 1e-16). Any change to the time grid got it through: a 10 ns
+  largest step, trtol 1, more vertices on the edge, or reltol 1e-3. The last was not kept: at tt
+  reltol 1e-3 read the 14 kHz component of VAMP at 152.8 mV against 135.8 mV at 1e-4 (1.0 dB).
+  PD's and SETTLE's falls are now written with a vertex every 0.5 ns, the same 5 ns straight line,
+  so the run steps through them in short steps.
 
 ## Layout (envdet and bbamp)
 

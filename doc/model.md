@@ -4,8 +4,9 @@ The model (model/isotol_model.sv) is the chain from the carrier at RFIN to WAKE 
 analog blocks are real-valued and sampled at a fixed step, and each pole is stepped by its exponential,
 so the step only has to resolve the envelope (100 ns in the agreement run, 1 us in the long record).
 The logic is the RTL itself, rtl/isotol_logic.sv, instantiated with the kit's cell models. Every
-parameter comes from block runs of the schematic at the corner, made by the model bench
-(benches/model.py) in the same run, and reaches Icarus as a generated include of module parameters.
+parameter comes from block runs at the corner, made by the model bench (benches/model.py) in the same
+run on the netlists that signoff gives it (in the sign-off configuration the detector and the amplifier
+extracted from their layouts, the other blocks schematics), and reaches Icarus as a generated include of module parameters.
 
 ## Equations
 
@@ -34,22 +35,28 @@ A linear high-pass with the same small-signal corner put the model 1.65 dB under
 The model bench runs the bias, detector, amplifier and comparator on transistors with the 14 kHz pattern
 at -40 dBm (the 2 MHz carrier of the RF calibration, SETTLE from the bench), and the model with the
 same stimulus and its noise off. The figure is the 14 kHz component of VAMP over the last three of
-five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on 2026-12-21, schematic:
+five periods. Runs of `signoff sim signoff/isotol.toml model --corner CORNER` on 2026-12-21 (branch
+modelc), the detector and the amplifier extracted from their layouts, the other blocks on schematics:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| env_error_db (row model_agreement, <= 1.5 at tt) | 0.37 | 0.14 | 0.12 |
-| model, transistors (mV) | 140.6, 134.8 | 145.8, 143.4 | 117.7, 116.0 |
-| amp_gain_db (row model_amp_gain, 12.5 to 15.5) | 14.10 | 13.98 | 14.23 |
-| detector poles (kHz) | 57.1, 610 | 35.3, 383 | 117, 939 |
-| load at rest (kOhm) | 158.8 | 237.6 | 96.3 |
-| amplifier band (kHz) | 1.04 to 150 | 0.63 to 88 | 1.97 to 251 |
-| V_F (mV) | 34.9 | 28.8 | 43.0 |
-| hysteresis (mV), reference tau (us) | 21.8, 210 | 18.8, 312 | 24.4, 126 |
+| env_error_db (row model_agreement, <= 1.5 at tt) | 0.32 | 0.12 | 0.22 |
+| model, transistors (mV) | 140.9, 135.8 | 172.7, 170.3 | 139.3, 135.9 |
+| amp_gain_db (row model_amp_gain, 12.5 to 15.5) | 14.10 | 14.00 | 14.23 |
+| detector poles (kHz) | 48.0, 426 | 30.1, 273 | 89.5, 697 |
+| load at rest (kOhm) | 186.1 | 351.3 | 118.2 |
+| amplifier band (kHz) | 1.06 to 181 | 0.64 to 108 | 2.00 to 297 |
+| V_F (mV) | 34.9 | 28.6 | 43.2 |
+| hysteresis (mV), reference tau (us) | 22.0, 210 | 18.8, 312 | 24.4, 126 |
 | delays at code 0 (us), trim code | 24.0 and 68.8, 11 | 36.8 and 105.2, 2 | 14.3 and 41.0, 28 |
-| noise, detector at VDET and amplifier at VAMP (uV rms) | 202, 228 | 174, 208 | 218, 255 |
+| noise, detector at VDET and amplifier at VAMP (uV rms) | 200, 304 | 172, 268 | 225, 342 |
 | comparator edges in 1 s of silence (row model_silent_comp, 0) | 0 | 0 | 0 |
-| CPU time of the bench (s) | 234 | 271 | 277 |
+| CPU time of the bench (s, model_cpu_s) | 372 | 380 | 394 |
+
+The transistor run powers the blocks up from zero with PD high, as the chain benches do, and PD's
+and SETTLE's 5 ns falls are written with a vertex every 0.5 ns (doc/failures.md, Model). The runs
+from rest leave out what reads COMP: the small-signal run has no inverter on COMP and the detector
+law no comparator.
 
 The plot doc/model_envelope.png shows both waveforms of the tt run (`make model-parameters` makes it,
 with the parameter include that the logic bench uses, model/isotol_parameters.svh).
