@@ -251,11 +251,16 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   fallen-back operating point, as the amplifier's run does, and a moderate step outside 0.1-0.4 V
   stops the bench.
 - **The transistor run stopped at PD's release at fast_hot** ("timestep too small" at xbias.vgn,
-  1.5 ns into PD's 5 ns fall, with chgtol 1e-16). Any change to the time grid got it through: a 10 ns
-  largest step, trtol 1, more vertices on the edge, or reltol 1e-3. The last was not kept: at tt
-  reltol 1e-3 read the 14 kHz component of VAMP at 152.8 mV against 135.8 mV at 1e-4 (1.0 dB).
-  PD's and SETTLE's falls are now written with a vertex every 0.5 ns, the same 5 ns straight line,
-  so the run steps through them in short steps.
+  1.5 ns into PD's 5 ns fall, with chgtol 1e-16). In 20 us runs any change to the time grid got it
+  through: a 10 ns largest step, trtol 1, more vertices on the edge, a power-up from zero, or reltol
+  1e-3. The last was not kept: at tt reltol 1e-3 read the 14 kHz component of VAMP at 152.8 mV
+  against 135.8 mV at 1e-4 (1.0 dB). PD's and SETTLE's falls are now written with a vertex every
+  0.5 ns, the same 5 ns straight line, so the run steps through them in short steps.
+- **Once the small-signal run was fixed, the transistor run failed at slow_cold before it started**:
+  the operating point with PD high failed in every stepping method and so did the transient one
+  ("Transient op failed, timestep too small"), as the whole macro's does in the chain benches. The
+  run now powers the blocks up from zero with PD high (uic, a 0.5 us supply ramp), as the chain
+  benches do. The tt figure did not move (transistors 135.8 mV, model_agreement 0.32 dB).
 
 ## Layout (envdet and bbamp)
 
