@@ -198,17 +198,18 @@ column, and doc/review.md gives its state after the latest run.
 Review of the release's changes
 -------------------------------
 
-This round reviewed the changes of this release (the detector's clamp amplifier and load switch,
-the logic's power switch and reset, the comparator's output inverters, the amplifier's currents,
-the co-simulated chain benches and the model's fit) by reading the netlists, the RTL and the
-benches, and by hand runs in ngspice at tt, slow_cold and fast_hot with the kit's corner models:
-DC sweeps and short transients of the bias cell, the extracted detector and amplifier and the
-comparator's schematic, the calibration's own 5.8 GHz run (rf_current in benches/rf_level.py) at
--40 and -20 dBm, and a PD-release deck of the routed logic on transistors behind its switch at tt.
-No chain bench (settle, wake, window, reject) and no sign-off run was rerun, and the cases worked
-without a fault were PD's release with CLK stopped high and stopped low (WAKE stays low, and SETTLE
-and DLY_RST dip for 4.2 ns, as the Design failures notes record), COMP edges within one clock of
-DLY_RST, the bridges' thresholds behind the boundary cells, and the clamp's linearity at -40 dBm.
+This round reviewed the changes of this release (the detector's clamp amplifier and load switch, the
+logic's power switch and reset, the comparator's output inverters, the amplifier's currents, the
+co-simulated chain benches and the model's fit) by reading the netlists, the RTL and the benches,
+and by hand runs in ngspice at tt, slow_cold and fast_hot with the kit's corner models: DC sweeps
+and transients of the bias cell, the extracted detector and amplifier and the comparator's schematic
+(driven by the 2 MHz carrier or by currents drawn from the drain), the calibration's own 5.8 GHz run
+(rf_current in benches/rf_level.py) at -40 and -20 dBm, and a PD-release deck of the routed logic on
+transistors behind its switch. No chain bench (settle, wake, window, reject) and no sign-off run was
+rerun, and the cases worked without a fault were PD's release with CLK stopped high and stopped low
+(WAKE stays low, and SETTLE and DLY_RST dip for 4.2 ns, as the Design failures notes record), COMP
+edges within one clock of DLY_RST, the bridges' thresholds behind the boundary cells, and the
+clamp's linearity at -40 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -221,60 +222,62 @@ DLY_RST, the bridges' thresholds behind the boundary cells, and the clamp's line
      - Test or run
    * - R4-1
      - The clamp runs out of headroom at slow_cold at the real -20 dBm current, and VAMP reaches the
-       rail. The 5.8 GHz run gives 27.8 uA of rectified current at -20 dBm at slow_cold (25.7 uA
-       at tt, 23.8 uA at fast_hot), not the 8 uA that clamp_overload tests. A DC sweep of the
-       extracted detector fed by the bias cell puts VREP - VDET at 111.8 mV for 8 uA, 145.8 mV for
-       28 uA and 161.6 mV for 40 uA at slow_cold, with the clamp amplifier's output at 1.014 V
-       against 1.019 V on VDDS. In a transient with 27.8 uA pulses at 32 kHz drawn from the drain,
-       each burst peaks at 154-156 mV, and VAMP reaches 1.085 V on a 1.08 V supply (0.944 V at tt
-       with 25.7 uA). Five times 146 mV above VREF (0.405 V) needs 1.135 V. The amp bench's
-       recovery uses a 100 mV step.
+       rail. The 5.8 GHz run gives 27.8 uA of rectified current at -20 dBm at slow_cold (25.7 uA at
+       tt, 23.8 uA at fast_hot), not the 8 uA that clamp_overload tests. A DC sweep of the extracted
+       detector fed by the bias cell puts VREP - VDET at 111.8 mV for 8 uA, 145.8 mV for 28 uA and
+       161.6 mV for 40 uA at slow_cold, with the clamp amplifier's output at 1.014 V against 1.019 V
+       on VDDS. In a transient with 27.8 uA pulses at 32 kHz drawn from the drain, each burst peaks
+       at 154-156 mV, and VAMP reaches 1.085 V on a 1.08 V supply (0.944 V at tt with 25.7 uA), and
+       with the chain's 2 MHz carrier instead the bursts reach 171 mV and VAMP 1.090 V. Five times
+       146 mV above VREF (0.405 V) needs 1.135 V. The amp bench's recovery uses a 100 mV step.
      - High
-     - Gate drive for the clamp device that does not depend on headroom above VDDS, for example
-       a PMOS clamp from VDDS to D whose gate the amplifier pulls down, or the amplifier's mirror
-       on VDD with a wider follower. At slow_cold the step must stay below
-       (1.08 - 0.405 - 0.1)/5 = 115 mV at the -20 dBm current.
+     - Gate drive for the clamp device that does not depend on headroom above VDDS, for example a
+       PMOS clamp from VDDS to D whose gate the amplifier pulls down, or the amplifier's mirror on
+       VDD with a wider follower. At slow_cold the step must stay below (1.08 - 0.405 - 0.1)/5 =
+       115 mV at the -20 dBm current.
      - envdet clamp bench at the corner's -20 dBm current (its own rf_current run) with
-       clamp_overload there at every corner; the amp bench's recovery with the step that the
-       clamp gives at the corner; VAMP's maximum in the -20 dBm reject runs printed as a row.
+       clamp_overload there at every corner; the amp bench's recovery with the step that the clamp
+       gives at the corner; VAMP's maximum in the -20 dBm reject runs printed as a row.
    * - R4-2
      - After a -20 dBm interferer the comparator's reference sits far above VAMP, and the next
        -40 dBm pattern loses its first bursts at slow_cold. Transient of the bias, the extracted
-       detector and amplifier and the comparator (kit buffer load), with the detector's rectified
-       currents drawn from its drain in place of the carrier: 27 periods of 32 kHz at 27.8 uA from
+       detector and amplifier and the comparator (kit buffer load), with the 5.8 GHz run's rectified
+       currents drawn from the drain in place of the carrier: 27 periods of 32 kHz at 27.8 uA from
        145 us after release, 100 us of silence, then the 14 kHz pattern at 211 nA. During the
        interferer VAMP's mean rises from its rest of 0.399 V to 0.770 V (0.447 to 0.669 V at tt),
        since the feedback element's pull saturates above VREF, and the reference follows it to
        0.746 V. At the pattern's start VAMP - REF is -294 mV, the first burst reaches only -42 mV,
        and COMP first rises 2.35 periods into the pattern, then at 3.24, 4.19 and 5.17 periods, so
        WAKE at THR = 3 comes near 5.3 periods. At tt and fast_hot the first rise comes at 0.18 and
-       0.10 periods, with 20 and 23 mV over the reference against a hysteresis of about 22 mV.
-     - High
+       0.10 periods, 20 and 23 mV over the reference against a hysteresis of about 22 mV. The same
+       sequence with the chain's 2 MHz carrier (2.894 and 0.277 V) gives the first rise at
+       0.28 periods, 28 mV over the reference, because that carrier drives the detector 2.5 dB
+       harder (R4-6).
+     - Medium
      - Keep VAMP's mean at its rest through a strong interferer, so that the reference is not
        pumped: R4-1, and a feedback element whose pull does not saturate above VREF; or bound the
        reference to a window about VREF.
-     - A short bench of the same four blocks with the drain currents above at every corner,
-       printing the first COMP rise in pattern periods (row at most 0.5); a wake run after a
-       -20 dBm interferer at slow_cold, WAKE within four periods.
+     - A short bench of the same four blocks with the drain currents above at every corner, printing
+       the first COMP rise in pattern periods (row at most 0.5); a wake run after a -20 dBm
+       interferer at slow_cold, WAKE within four periods.
    * - R4-3
      - The committed model parameters describe a limiter near 0.3 V, as R3-5 found before the clamp
-       amplifier. With
-       LOAD_CONDUCTANCE 6.27 uS, LIMITER_CURRENT 1.0 nA and LIMITER_VOLTAGE 35.9 mV the model's
-       drain step is 228 mV at 2 uA, 313 mV at 8 uA and 361 mV at the -20 dBm 25.7 uA, where the
-       detector's schematic gives 98.4 and 100.3 mV at 2 and 8 uA (DC sweep at tt). The logic bench
-       around the model and the model note's envelope plot use these parameters. At -40 dBm both
-       give 35 mV, so the logic bench's cases are not moved.
+       amplifier. With LOAD_CONDUCTANCE 6.27 uS, LIMITER_CURRENT 1.0 nA and LIMITER_VOLTAGE 35.9 mV
+       the model's drain step is 228 mV at 2 uA, 313 mV at 8 uA and 361 mV at the -20 dBm 25.7 uA,
+       where the detector's schematic gives 98.4 and 100.3 mV at 2 and 8 uA (DC sweep at tt). The
+       logic bench around the model and the model note's envelope plot use these parameters. At
+       -40 dBm both give 35 mV, so the logic bench's cases are not moved.
      - Low
      - Rerun make model-parameters on the current detector.
-     - The parameter include names the detector netlist that it was fitted on, and the logic
-       bench fails when that differs from the one built.
+     - The parameter include names the detector netlist that it was fitted on, and the logic bench
+       fails when that differs from the one built.
    * - R4-4
      - The model's load law cannot follow the clamp amplifier, and its fit ends at a search bound
        without a flag. fit_load on the model bench's own sweep of the extracted detector (0 to
        80 uA) returns LIMITER_VOLTAGE = 5 mV at tt and fast_hot, the lower end of its search, and
        worst step errors of 14.7, 34.1 and 15.8 mV at tt, slow_cold and fast_hot. At slow_cold the
-       model puts 145 mV at 8 uA and 171 mV at 26 uA, where the transistors give 112 and 143 mV.
-       No row bounds model_load_error_mv.
+       model puts 145 mV at 8 uA and 171 mV at 26 uA, where the transistors give 112 and 143 mV. No
+       row bounds model_load_error_mv.
      - Low
      - A load law with a knee (R_L below the clamp level, a fitted steep conductance above it), and
        a fit that fails at a search bound.
@@ -284,8 +287,24 @@ DLY_RST, the bridges' thresholds behind the boundary cells, and the clamp's line
      - No window probe follows a silence, though R3-6 names the window bench's probes. The bench's
        first COMP edge comes 160 us after release, 19-26 us after SETTLE's end (133.6-141.4 us),
        before FIRE_L has fired once, so no ramp has restarted in silence when the accepted probes
-       are timed. The 6 kHz probe does pass through SILENT, but its closing edge is a first edge
-       and the last probe.
+       are timed. The 6 kHz probe does pass through SILENT, but its closing edge is a first edge and
+       the last probe.
      - Low
      - A probe after 1 ms of silence: a first edge, then one 15 kHz period, judged by the counter.
      - Window bench probe after silence, counted in probe_misses.
+   * - R4-6
+     - The 2 MHz carrier drives the detector harder than the 5.8 GHz run that it is calibrated to.
+       The calibration matches the detector's ground current over the carrier's first period, but at
+       2 MHz the rectified current still grows after it: at the -40 dBm amplitude (408.7 mV at tt,
+       277.1 mV at slow_cold) the first period averages 217.8 and 209.7 nA and the second 234.6 and
+       238.7 nA. Held on, the carrier settles VREP - VDET at 43.1 mV (tt) and 57.6 mV (slow_cold),
+       where the 5.8 GHz currents (230 and 211 nA) drawn from the drain as DC give 35.5 and 49 mV:
+       1.7 and 1.4 dB more drive, and 65.4 mV (2.5 dB) in the bursts of R4-2's run at slow_cold. The
+       wake, sensitivity and reject runs and the model's detector law all take this drive.
+     - Medium
+     - Calibrate on the settled step: the 2 MHz amplitude whose settled VREP - VDET equals the
+       5.8 GHz current times the detector's DC transimpedance from a current drawn at the drain (the
+       model bench's sweep).
+     - Chain benches print the settled step and the DC-equivalent step of the 5.8 GHz current; a
+       project row that they agree within 0.5 dB at every corner; tests/test_rf_level.py case for
+       the new target.
