@@ -33,3 +33,9 @@ run has not passed stays open in signoff/pending.
 | R3-13 | README, table of CPU time by bench | see README |
 | R3-15, R3-16 | rows quiet_alias and quiet_after | see README |
 | X-1 | crossed corners, block benches, run once outside CI | only BIAS_OK at ff, -20 C failed |
+| R4-1 | envdet clamp bench at the corner's -20 dBm current; amp recovery at that step; VAMP maximum in the -20 dBm reject runs | open: 145.8 mV at 27.8 uA at slow_cold, VAMP 1.085 V (review hand runs, extracted detector) |
+| R4-2 | four-block bench: -20 dBm interferer, 100 us silence, -40 dBm pattern, first COMP rise; wake run after an interferer at slow_cold | open: first rise at 2.35 periods at slow_cold (block run) |
+| R4-3 | parameter include names its detector netlist; logic bench checks it | parameters regenerated at tt from the current netlists (make model-parameters); the check is open |
+| R4-4 | pytest clamp-shaped curve; model_load_error_mv row | open: 14.7-34.1 mV |
+| R4-5 | window bench probe after 1 ms of silence | open |
+| R4-6 | chain benches print settled and DC-equivalent -40 dBm steps; row within 0.5 dB | open: 1.4-1.7 dB |
