@@ -212,6 +212,11 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **A failed operating point falls back silently to a transient one**, which at slow_cold left the
   detector without current (injected noise 35 uV instead of 174 uV, a quasi-static detector current of
   3 nA). The benches' runner now fails a run whose log shows the fallback.
+- **With 50 ns CLK edges the co-simulated chain stops.** A wake and a window run at tt with the
+  host's clock edges at 50 ns (a copy of commit 1f4899d) both stopped at 26.4 us with "time
+  reversal in Icarus Shim VPI": Icarus had taken a bridge event that ngspice then stepped back
+  over. With the 2 ns edges of the listening benches no run has met it. Not fixed (signoff/pending,
+  clock_edge).
 - **d_cosim fed the gate netlist nothing through vector ports.** ngspice maps the nodes of a vector
   port of an Icarus top module from its most significant bit down, so the logic saw its inputs in
   reverse and never left reset. The co-simulation wrapper has one scalar port for each pin.
