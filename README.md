@@ -125,15 +125,21 @@ The chain benches (settle, wake, window, reject) run the analog blocks on transi
 logic as its synthesised gate netlist in ngspice's d_cosim (Icarus), with kit cells on transistors
 at its boundary: a buffer on each input that an analog block or the host drives, a buffer on each
 output that drives an analog block, and the logic's power switch. They power the macro up from zero
-with PD high and release PD at 10 us. With the standard cells in the matrix a chain run costs
-8 to 15 times the CPU and ngspice's Newton solution turns to NaN at clock edges at slow_cold and
-fast_hot (doc/failures.md, Simulation). The listening-current and power-down benches keep the
-routed logic on transistors. The specification words the settle and wake rows with the rest of
-the macro on transistors; `make chain-transistors` runs them so at tt (figures below).
+with PD high and release PD at 10 us. They run with ngspice's truncation-error tolerance at 14
+(xtrtol, twice its default), which halves the points of a -20 dBm run with every COMP edge within
+0.2 us of a run at the default. With the standard cells in the matrix a chain run costs 8 to 15
+times the CPU and ngspice's Newton solution turns to NaN at clock edges (doc/failures.md,
+Simulation). The power-down bench keeps the routed logic on transistors. The listening-current
+bench (iq) takes two runs of the same 222 us: the macro with its logic co-simulated, then the
+routed logic alone on transistors behind its switch, driven by the clock and by the BIAS_OK, COMP,
+FIRE_S and FIRE_L that the first run recorded; the second run stops at a clock edge today, so the
+row is open. The specification words the settle and wake rows with the rest of the macro on
+transistors; `make chain-transistors` runs them so at tt (figures below).
 
 The detector and the amplifier are drawn (layout/draw.py, the kit's PCells) and the chain
-simulates their extracted netlists (capacitance only): the detector's is Magic's with its
-parallel fingers merged (layout/merge.py), the amplifier's is signoff's own. The rest (bias,
+simulates their extracted netlists (capacitance only), Magic's with their parallel fingers merged
+(layout/merge.py): 13 transistors for the detector's 67 fingers and 30 for the amplifier's 109.
+A fault patched into a drawing reaches them through `make extracted`. The rest (bias,
 comparator, delay cells, the logic's switch) is simulated from its schematic with estimated wire
 loads. At -20 dBm the 2 MHz carrier that gives the 5.8 GHz run's rectified current (averaged over
 the carrier's first period, with the detector's drain held by its capacitor as at 5.8 GHz) is
