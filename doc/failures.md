@@ -331,3 +331,17 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   edges after the interferer are counted over. The stop is written with nine digits, and the edges
   after the interferer are counted over 99% of the 250 us (run of commit 01ee254; the 32 kHz run at
   -40 dBm in the same set gave no wake, two edges a period and none after it).
+
+## Power-on deck
+
+- **BIAS_OK followed the supply from 0.3 to 0.78 V in the first run**, before the reference had
+  started, so the logic left reset for 4 us of the 10 us ramp; the reset came back at 0.78 V, before
+  the supply was valid. Under uic the bias cell's operating-point hint (.nodeset, d = 0.9 V) started
+  its node d at 0.145 V, and the inverter after d read that as a started reference at a low supply.
+  The deck now starts d, vgp and vgn at zero (.ic), as a battery insertion does: BIAS_OK then stays
+  low until 8.69 us (bias alone with the same ramp, hand runs: one rise at 10.2 us from zero, a rise at
+  2.6 us with the hint). Not changed in the bias (not this deck's): BIAS_OK is only as good as the
+  charge left on d.
+- **The release of the preset stopped the transient** ("timestep too small"): through an ngspice
+  switch with a smooth transition, at the release's first point (6 us); through pulls faded over
+  1 us, during the fade (5.82 us). Pulls that fade in 10 ns pass, and WAKE falls 94 ns later.
