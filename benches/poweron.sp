@@ -9,9 +9,9 @@ Isotol power-on: 10 us supply ramp with PD low and the clock running, flops pres
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vpd_source pd_source 0 0.01
 rpd pd_source pd 1k
-* the host's clock from the same battery: its swing follows the supply; 50 ns edges, the slowest the
-* pin allows, as in pd: with 2 ns edges (as iq) the transient stopped at 10.7 us, with 20 ns at 28.3 us
-vclock_phase clock_phase 0 pulse(0 1 0.977u 50n 50n 1.903u 3.90625u)
+* the host's clock from the same battery: its swing follows the supply; 20 ns edges (the pin allows
+* 50), which carried the transient furthest: it stopped at 10.7 us with 2 ns edges, 24.4 us with 50 ns
+vclock_phase clock_phase 0 pulse(0 1 0.977u 20n 20n 1.933u 3.90625u)
 bclk_source clk_source 0 v = 0.01 + (v(vdd) - 0.02) * v(clock_phase)
 rclk clk_source clk 1k
 vthr0 thr0 vdd 0

@@ -345,3 +345,12 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 - **The release of the preset stopped the transient** ("timestep too small"): through an ngspice
   switch with a smooth transition, at the release's first point (6 us); through pulls faded over
   1 us, during the fade (5.82 us). Pulls that fade in 10 ns pass, and WAKE falls 94 ns later.
+- **The deck stops with "timestep too small" at a clock edge; not fixed.** At a clock edge after
+  BIAS_OK rises, ngspice naming node pd, as the listening deck does (Simulation and Logic above): at
+  10.74 us with 2 ns CLK edges (the first flop edge after BIAS_OK), 28.33 us with 20 ns and 24.43 us
+  with 50 ns (signoff sim, poweron at tt). Hand runs, all with 2 ns edges: straps 10 mV inside the
+  rails, 14.65 us; pivrel = 0.1, 10.74 us; gear of order one, or trtol = 1, each ran about ten
+  minutes of one thread with no result and was stopped by hand. The deck keeps 20 ns edges. Up to
+  the stop at 28.33 us WAKE stayed below 1e-6 of the supply after 7.6 us, BIAS_OK rose at 8.69 us,
+  the reset synchroniser released at 14.66 us and SETTLE was counting; the deck prints
+  wake_after_powerup = 1 for a record cut short.
