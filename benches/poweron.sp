@@ -54,8 +54,10 @@ bforce_x32_slave xchip.xlogic.x32.net5 xchip.vdd_logic i = v(force) * (v(xchip.x
 bforce_x32_master xchip.xlogic.x32.net6 0 i = v(force) * v(xchip.xlogic.x32.net6) / 1k
 
 .control
-* the transistor-logic settings of pd and iq (benches/macro.py, LOGIC_OPTIONS)
-option method=gear reltol=1e-4 chgtol=1e-16
+* the transistor-logic settings of pd and iq (benches/macro.py, LOGIC_OPTIONS), and trtol = 1 (the
+* default is 7): without it the transient stopped at the clock edge at 28.3 us; with it a hand run
+* passed that edge to 32 us in 812 s of one thread, about twice the time
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 save vdd wake xchip.bias_ok xchip.settle
 * trelease as in the pulls above; the record ends 32 clocks of SETTLE and a few more after BIAS_OK
 let trelease = 5u

@@ -350,7 +350,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   10.74 us with 2 ns CLK edges (the first flop edge after BIAS_OK), 28.33 us with 20 ns and 24.43 us
   with 50 ns (signoff sim, poweron at tt). Hand runs, all with 2 ns edges: straps 10 mV inside the
   rails, 14.65 us; pivrel = 0.1, 10.74 us; gear of order one, or trtol = 1, each ran about ten
-  minutes of one thread with no result and was stopped by hand. The deck keeps 20 ns edges. Up to
+  minutes of one thread with no result and was stopped by hand. With 20 ns edges and trtol = 1 a
+  hand run passed 28.33 us and ended its 32 us without a stop (812 s of one thread); the deck keeps
+  both, and has not yet run its whole 150 us with them. Up to
   the stop at 28.33 us WAKE stayed below 1e-6 of the supply after 7.6 us, BIAS_OK rose at 8.69 us,
   the reset synchroniser released at 14.66 us and SETTLE was counting; the deck prints
   wake_after_powerup = 1 for a record cut short.
