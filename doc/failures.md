@@ -389,3 +389,28 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   and xschem named the node net1. The device-by-device comparison of the netlists before and after
   the redraw caught it, and the wire was drawn. No redraw was committed unless its netlist compared
   identical.
+
+## Power-on deck
+
+- **BIAS_OK followed the supply from 0.3 to 0.78 V in the first run**, before the reference had
+  started, so the logic left reset for 4 us of the 10 us ramp; the reset came back at 0.78 V, before
+  the supply was valid. Under uic the bias cell's operating-point hint (.nodeset, d = 0.9 V) started
+  its node d at 0.145 V, and the inverter after d read that as a started reference at a low supply.
+  The deck now starts d, vgp and vgn at zero (.ic), as a battery insertion does: BIAS_OK then stays
+  low until 8.69 us (bias alone with the same ramp, hand runs: one rise at 10.2 us from zero, a rise at
+  2.6 us with the hint). Not changed in the bias (not this deck's): BIAS_OK is only as good as the
+  charge left on d.
+- **The release of the preset stopped the transient** ("timestep too small"): through an ngspice
+  switch with a smooth transition, at the release's first point (6 us); through pulls faded over
+  1 us, during the fade (5.82 us). Pulls that fade in 10 ns pass, and WAKE falls 94 ns later.
+- **The deck stops with "timestep too small" at a clock edge; not fixed.** At a clock edge after
+  BIAS_OK rises, ngspice naming node pd, as the listening deck does (Simulation and Logic above): at
+  10.74 us with 2 ns CLK edges (the first flop edge after BIAS_OK), 28.33 us with 20 ns and 24.43 us
+  with 50 ns (signoff sim, poweron at tt). Hand runs, all with 2 ns edges: straps 10 mV inside the
+  rails, 14.65 us; pivrel = 0.1, 10.74 us; gear of order one, or trtol = 1, each ran about ten
+  minutes of one thread with no result and was stopped by hand. With 20 ns edges and trtol = 1 a
+  hand run passed 28.33 us and ended its 32 us without a stop (812 s of one thread); the deck keeps
+  both, and has not yet run its whole 150 us with them. Up to
+  the stop at 28.33 us WAKE stayed below 1e-6 of the supply after 7.6 us, BIAS_OK rose at 8.69 us,
+  the reset synchroniser released at 14.66 us and SETTLE was counting; the deck prints
+  wake_after_powerup = 1 for a record cut short.
