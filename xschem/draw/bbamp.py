@@ -1,5 +1,5 @@
 import sys; sys.path.insert(0, 'xschem/draw')
-from sch import Sch, attrs_of, PR
+from sch import Sch, attrs_of, PR, rail_devices
 # sizes come from the schematic itself: a sizing edit there survives a redraw
 A = attrs_of('xschem/bbamp.sch')
 s = Sch()
@@ -7,19 +7,7 @@ T1V, T1G = 0, 900          # tier 1 rails
 T2V, T2G = 1200, 2300      # tier 2 rails
 L = -300
 taps = {T1V: [L], T1G: [L], T2V: [L], T2G: [L]}
-def pm(x, y, name, vdd, flip=0):
-    p = s.pmos(x, y, A[name], flip)
-    s.w(p['S'], (p['S'][0], vdd)); taps[vdd].append(p['S'][0])
-    bx = p['B'][0] + (-20 if flip else 20)
-    s.w(p['B'], (bx, y), (bx, vdd)); taps[vdd].append(bx)
-    return p
-def nm(x, y, name, vss, flip=0, source=1):
-    p = s.nmos(x, y, A[name], flip)
-    if source:
-        s.w(p['S'], (p['S'][0], vss)); taps[vss].append(p['S'][0])
-    bx = p['B'][0] + (-20 if flip else 20)
-    s.w(p['B'], (bx, y), (bx, vss)); taps[vss].append(bx)
-    return p
+pm, nm = rail_devices(s, A, taps)
 def cap_down(x, node_y, name, vss):
     c = s.two('cap_cmim.sym', x, vss - 30, A[name]); taps[vss].append(x)
     s.w((x, node_y), c['P'])
@@ -132,8 +120,8 @@ s.w(*[(x, 1560) for x in sorted({100, 300, 560, 1420} | set(xs))]); s.wlabel(130
 s.text(-100, 1340, 'INPUT AND FEEDBACK', 0.3)
 s.text(200, 1380, 'Cin 5 units, bottom plates on the driven side')
 s.text(-40, 1680, 'Cf, gain 5')
-s.text(0, 1880, 'M11: PMOS half, IF/76 when VAMP is low (replica: 38 fingers, half length)')
-s.text(0, 1900, 'M12: NMOS half, IF/76 when VAMP is high; 100u so its replica saturates at 85 C')
+s.text(0, 1880, 'M11: PMOS half, IF/89 when VAMP is low (replica: 38 fingers of 8.5u); f_hp <= 2 kHz at fast_hot')
+s.text(0, 1900, 'M12: NMOS half, IF/89 when VAMP is high (replica 42.5u); 100u so its replica saturates at 85 C')
 s.text(0, 1940, 'M19: only PMOS diffusion on INN, well on the far side')
 s.text(0, 1960, 'R9: 11M across Cf in SETTLE, 4.5 us; the loop keeps its listening beta')
 

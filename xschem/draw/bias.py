@@ -1,5 +1,5 @@
 import sys; sys.path.insert(0, 'xschem/draw')
-from sch import Sch, attrs_of
+from sch import Sch, attrs_of, rail_devices
 # sizes come from the schematic itself: a sizing edit there survives a redraw
 A = attrs_of('xschem/bias.sch')
 s = Sch()
@@ -7,19 +7,7 @@ T1V, T1G = 0, 800          # tier 1 rails
 T2V, T2G = 1100, 2300      # tier 2 rails
 L = -300
 taps = {T1V: [L], T1G: [L], T2V: [L], T2G: [L]}
-def pm(x, y, name, vdd, flip=0):
-    p = s.pmos(x, y, A[name], flip)
-    s.w(p['S'], (p['S'][0], vdd)); taps[vdd].append(p['S'][0])
-    bx = p['B'][0] + (-20 if flip else 20)
-    s.w(p['B'], (bx, y), (bx, vdd)); taps[vdd].append(bx)
-    return p
-def nm(x, y, name, vss, flip=0, source=1):
-    p = s.nmos(x, y, A[name], flip)
-    if source:
-        s.w(p['S'], (p['S'][0], vss)); taps[vss].append(p['S'][0])
-    bx = p['B'][0] + (-20 if flip else 20)
-    s.w(p['B'], (bx, y), (bx, vss)); taps[vss].append(bx)
-    return p
+pm, nm = rail_devices(s, A, taps)
 def pm_bulk_up(x, y, name, vdd, rot=0):
     p = s.pmos(x, y, A[name], 0, rot)
     bx = p['B'][0] + (-20 if rot else 20)

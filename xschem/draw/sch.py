@@ -84,3 +84,21 @@ _write = Sch.write
 def write2(s, path, tail='', spice=''):
     _write(s, path, s.ports, tail, spice)
 Sch.write = write2
+
+
+def rail_devices(s, attrs, taps):
+    """pm and nm: a transistor whose source (unless source=0) and body are wired to a rail, tapped there."""
+    def pm(x, y, name, vdd, flip=0):
+        p = s.pmos(x, y, attrs[name], flip)
+        s.w(p['S'], (p['S'][0], vdd)); taps[vdd].append(p['S'][0])
+        bx = p['B'][0] + (-20 if flip else 20)
+        s.w(p['B'], (bx, y), (bx, vdd)); taps[vdd].append(bx)
+        return p
+    def nm(x, y, name, vss, flip=0, source=1):
+        p = s.nmos(x, y, attrs[name], flip)
+        if source:
+            s.w(p['S'], (p['S'][0], vss)); taps[vss].append(p['S'][0])
+        bx = p['B'][0] + (-20 if flip else 20)
+        s.w(p['B'], (bx, y), (bx, vss)); taps[vss].append(bx)
+        return p
+    return pm, nm

@@ -38,51 +38,50 @@ are edited in xschem.
 ## Results
 
 Figures of this release (2026-12-21). The detector and the amplifier are simulated from their
-extracted layouts, the rest from schematics; the chain rows have the logic co-simulated (d_cosim),
-the listening and power-down rows the routed logic on transistors. The chain rows (settle, wake,
-window, reject) come from `signoff sim signoff/isotol.toml settle wake window reject -j 8` on a
-clone of commit 01ee254; the other rows from the sign-off run (`bash .ci/run`, clean clone, empty
-HOME) of commit e3b080a, whose own chain runs failed on a path that ngspice lowercases (fixed in
-01ee254, doc/failures.md); the power-down figures at tt and slow_cold from `signoff sim
-signoff/isotol.toml pd` on the deck that powers up from zero (its operating point had failed at
-slow_cold in that sign-off run); envdet and bbamp alone from `signoff run` on their own
-configurations (SIGNOFF PASS: zero DRC errors, LVS match). No complete `.ci/run` of the final
-commit was run before this release was submitted. Rows not met, and parts not built, are on
-signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives min, typical and max
-over the corners and the curves.
+extracted layouts (fingers merged), the rest from schematics; the chain rows have the logic
+co-simulated (d_cosim), the power-down and power-on rows the routed logic on transistors. Most rows
+come from the sign-off run (`bash .ci/run`, clean clone, empty HOME) of commit a3aa760, stopped
+by hand after its spec check (run A). Rows whose blocks or benches changed after it were rerun
+with `signoff sim` on later commits, named in the last column: the amplifier rows on commit
+6de6384 (shorter gate replicas of the DC feedback), the model rows on branch modelc (50e956a), the
+power-on deck on 5c3983a, the reject runs on 5c3983a. envdet and bbamp alone come from
+`signoff run` on their own configurations (SIGNOFF PASS: zero DRC errors, LVS match). Rows not met,
+and parts not built, are on signoff/pending with their reasons. The datasheet (doc/datasheet.md)
+gives min, typical and max over the corners and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| listen_current (uA) | <= 12 | not measured (pending; about 8.2 estimated) | - | - | iq |
-| powerdown_current (nA) | <= 300 | 10.5 | 6.83 | 49.6 | pd |
-| settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle |
-| settle_amp (us, project) | <= 120 | 78.7 | 92.5 | 30.2 | settle |
-| settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle |
-| wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake |
-| function_typical (periods) | <= 4 | 3.194 | - | - | wake |
-| sensitivity_46dbm, stretch (periods) | <= 4 | 3.248 | - | - | wake |
-| window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window |
-| window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window |
-| window_probes (misses) | 0 | 0 | 0 | 0 | window |
-| quiet_typical, quiet, quiet_two_edges, quiet_after, quiet_alias (wakes, edges) | 0, 0, >= 2, 0, 0 | not measured before submission (pending) | not measured | not measured | reject |
-| comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.044 | 0.052 | 0.039 | comp |
-| comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge |
-| amp_stability (deg, smaller state, worst of nominal and 10 samples) | >= 45 | 87.1 | 86.1 | 84.6 | amp |
-| amp_highpass (kHz, project) | <= 2 | 1.064 | 0.644 | **2.001** (pending) | amp |
-| amp_recovery (us, project) | <= 5 | 2.36 | **5.89** (pending) | 0.92 | amp |
-| noise_over_hyst (project, from .noise) | <= 0.1 | 0.045 | 0.046 | 0.042 | noise |
-| bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup |
-| bias_ok_dip, bias_ok_clean at -20 and 85 C (project) | 1 | 1 | 1 | **0 at -20 C** (pending) | startup |
-| delay_reset, delay_powerdown (project) | 1 | 1 | 1 | 1 | delay |
-| model_agreement (dB) | <= 1.5 | 0.32 | - | - | model |
-| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.10 | no figure (pending) | no figure (pending) | model |
-| model_silent_comp (edges in 1 s, project) | 0 | 0 | no figure (pending) | no figure (pending) | model |
+| listen_current (uA) | <= 12 | not measured (pending; about 8.3 estimated) | - | - | iq, 5c3983a |
+| powerdown_current (nA) | <= 300 | 10.5 | 6.83 | 132.4 | pd, run A |
+| settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle, run A |
+| settle_amp (us, project) | <= 120 | 78.7 | 92.5 | 30.2 | settle, run A |
+| settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle, run A |
+| wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake, run A |
+| function_typical (periods) | <= 4 | 3.194 | - | - | wake, run A |
+| sensitivity_46dbm, stretch (periods) | <= 4 | 3.248 | - | - | wake, run A |
+| window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
+| window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
+| window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |
+REJECT_ROWS
+| comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
+| comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
+| amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.4 | amp, 6de6384 |
+| amp_highpass (kHz, project) | <= 2 | 0.946 | 0.585 | 1.778 | amp, 6de6384 |
+| amp_recovery (us, project) | <= 5 | 2.38 | 4.78 | 0.94 | amp, 6de6384 |
+| noise_over_hyst (project, from .noise) | <= 0.1 | 0.045 | 0.046 | 0.042 | noise, run A (slow_cold: 6de6384) |
+| bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup, run A |
+| bias_ok_dip, bias_ok_clean at -20 and 85 C (project) | 1 | 1 | 1 | **0 at -20 C** (pending) | startup, run A |
+| delay_reset, delay_powerdown (project) | 1 | 1 | 1 | 1 | delay, run A |
+| poweron_wake (WAKE after the supply is valid, project) | 0 | 0 (WAKE cleared 94 ns after the preset's release) | - | - | poweron, 5c3983a |
+| model_agreement (dB) | <= 1.5 | 0.32 | 0.12 | 0.22 | model, modelc |
+| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.10 | 14.00 | 14.23 | model, modelc |
+| model_silent_comp (edges in 1 s, project) | 0 | 0 | 0 | 0 | model, modelc |
 | no_false_wake_record, stretch (wakes in 10 s) | 0 | 0 (make record, model; pending) | - | - | record |
-| logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus) |
-| logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow |
-| logic_routing (violations) | 0 | 0 | - | - | flow |
+| logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus), run A |
+| logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow, run A |
+| logic_routing (violations) | 0 | 0 | - | - | flow, run A |
 | clamp_overload (mV, signoff/envdet.toml) | <= 150 | 84.8 | 110.5 | 41.4 | envdet clamp (extracted) |
-| amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.11 | 14.00 | 14.24 | bbamp gain (extracted) |
+| amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.08 | 13.99 | 14.21 | bbamp gain (extracted), 6de6384 |
 
 Settle and wake with the logic on transistors (`make chain-transistors`, commit 9462fbd, before the
 layouts were in the chain): settle 137.5 us at tt (2422 s of one thread); the wake run did not end
