@@ -21,7 +21,7 @@ run has not passed stays open in signoff/pending.
 | R2-3 | reject bench, every interferer at least 830 us; row quiet_two_edges | see README |
 | R3-1, R3-2 | chain benches co-simulate the logic and power up from zero; chain_cpu_s | settle, wake and window have figures at every corner |
 | R3-3 | envdet pd bench (signoff/envdet.toml); pd bench | detector 0.014-1.05 nA in power-down; see README for the macro |
-| R3-4 | amp bench rows amp_highpass and amp_recovery | 0.63-1.99 kHz and 0.74-4.28 us at the three corners (schematic bbamp, runs of this release) |
+| R3-4 | amp bench rows amp_highpass and amp_recovery | 0.59-1.78 kHz and 0.94-4.78 us at the three corners (extracted bbamp, signoff sim amp on commit 6de6384) |
 | R3-5 | envdet clamp bench, row clamp_overload; row quiet_two_edges | 41-111 mV for 8 uA of extra current at the three corners (extracted detector) |
 | R3-6 | logic testbench case "silence" | passes |
 | R3-7 | comp_edge bench, row comp_edge | 0.10-0.24 ns at the three corners, 0.10-0.21 ns at twelve crossings |
@@ -29,7 +29,7 @@ run has not passed stays open in signoff/pending.
 | R3-9 | .ci/run calls make test with an empty HOME | make test builds its own virtual environment |
 | R3-10 | delay bench rows delay_reset, delay_powerdown | pass at the three corners |
 | R3-11 | make chain-transistors; README | settle at tt with the logic on transistors: 137.5 us; the wake run did not end within its 85 minutes on a loaded machine |
-| R3-12 | startup rows at every corner | the power-on deck with the logic is not built (signoff/pending) |
+| R3-12 | startup rows at every corner; power-on deck at tt (row poweron_wake) | poweron_wake = 0 at tt: WAKE cleared 94 ns after the preset's release and stayed low to the end of the 40 us record (signoff sim poweron on commit 5c3983a) |
 | R3-13 | README, table of CPU time by bench | see README |
 | R3-15, R3-16 | rows quiet_alias and quiet_after | see README |
 | X-1 | crossed corners, block benches, run once outside CI | only BIAS_OK at ff, -20 C failed |
