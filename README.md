@@ -62,7 +62,11 @@ gives min, typical and max over the corners and the curves.
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |
-REJECT_ROWS
+| quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 | - | - | reject, run A (-40 dBm) and 5c3983a (-20 dBm) |
+| quiet (wakes, -20 dBm) | 0 | 0 | stops (pending) | 0 | reject, 5c3983a |
+| quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | stops (pending) | 2 | reject, 5c3983a |
+| quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | stops (pending) | **1 at 32 kHz** (pending) | reject, 5c3983a |
+| quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 5c3983a |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
 | amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.4 | amp, 6de6384 |
@@ -146,29 +150,31 @@ the carrier's first period, with the detector's drain held by its capacitor as a
 
 ## Simulation time
 
-CPU time of one thread by bench, from the runs named under Results, each beside seven to fifteen
-other simulations on 8 cores (so these are upper bounds; the chain figures are ngspice's own,
-chain_cpu_s, the others the runs' times):
+CPU time of one thread by bench, from the runs named under Results, each beside six to fifteen
+other simulations on 8 cores (so these are upper bounds). The chain figures are ngspice's own
+(chain_cpu_s); a chain bench also spends about 2.5 minutes on its trim search, RF calibration
+and noise run.
 
 | bench | runs in a sign-off | CPU each | what sets it |
 |---|---|---|---|
-| settle | 3 | 4.5 min (262-272 s of chain) | 350 us record |
-| wake | 4 | 8 min (443-456 s of chain) | record to WAKE, 4.25 periods at most |
-| window | 3 | about 6 min | one record of four probes |
-| reject | 10 | over 17 min at -40 dBm, over 25 min at -20 dBm (none had ended when this release was submitted) | 830 us interferer and 250 us after it, -20 dBm overload |
-| model | 3 | about 4.5 min | block runs, a transistor run, Icarus |
-| iq | 1 | stops (pending) | routed logic on transistors |
+| settle | 3 | about 7 min (268-287 s of chain at xtrtol 7, run A) | 350 us record |
+| wake | 4 | about 7 min (263 s of chain at tt, xtrtol 14) | record to WAKE, 4.25 periods at most |
+| window | 3 | about 7 min | one record of four probes |
+| reject | 10 | 20-27 min at -20 dBm (1075-1440 s of chain), about 20 min at -40 dBm (1084-1217 s at xtrtol 7, run A) | 830 us interferer and 250 us after it, -20 dBm overload |
+| model | 3 | 6.2-6.6 min | block runs, a transistor run, Icarus |
+| iq | 1 | about 4 min, then the logic run until it stops (about 6 min) | routed logic on transistors |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
+| poweron | 1 | about 15 min | bias and logic on transistors, 40 us |
 | comp | 90 | about 10 s | mismatch samples |
 | amp | 33 | about 15 s | nominal and mismatch samples |
-| noise, startup, delay, comp_edge | 3, 9, 3, 3 | 1-6 min | |
+| noise, startup, delay, comp_edge | 3, 6, 3, 3 | 1-6 min | |
 | flow | 1 | about 2 min | OpenROAD, two threads |
-| faults | 4 | model bench and amp bench at every corner, logic bench | |
+| faults | 3 | model bench and amp bench at every corner, logic bench | |
 
-The whole sign-off run is estimated at about 500 thread-minutes (the sum of the runs above), twice
-the 250 of its budget; the ten reject runs are half of it, and on 8 cores the run takes about 70
-minutes of wall time. The budget is open on signoff/pending (simulation_time); the measured total
-of a complete run is not available for this release.
+The whole sign-off run is estimated at about 330 thread-minutes (the sum of the runs above),
+over the 250 of its budget: the ten reject runs are about half of it (signoff/pending,
+simulation_time). The truncation-error tolerance of 14 and the merged amplifier extraction
+halved a -20 dBm reject run's CPU time, which is still over its 15-minute target.
 
 The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
 (`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.

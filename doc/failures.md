@@ -205,6 +205,13 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   truncation-error tolerance of 14 (xtrtol, twice ngspice's default of 7) by another third: 47
   points a microsecond, every COMP edge of the run within 0.2 us of the run at 7 and the same count.
   The co-simulated chain benches all run with it.
+- **Both -20 dBm reject runs at slow_cold stop; not fixed.** With the merged amplifier and xtrtol =
+  14 (signoff sim reject at slow_cold, commit 5c3983a) the 32 kHz run stopped with "timestep too
+  small" at 323 us (ngspice naming node PD) and the 6 kHz run at 839 us (node VREP), both inside the
+  interferer, where the detector's clamp is out of headroom at that corner's 27.8 uA (review R4-1).
+  In the sign-off run of commit a3aa760 (xtrtol = 7, signoff's own amplifier extraction) the same two
+  runs had not ended after 90 minutes of wall time on a loaded machine. The rows quiet,
+  quiet_two_edges and quiet_after stay open (signoff/pending).
 - **The chain's operating point failed at slow_cold with the logic co-simulated** (NaN at every
   gmin and source step). The chain runs now power the macro up from zero with PD high (uic, 0.5 us
   ramp), as a battery insertion does: no operating point is needed, and the slow_cold settle, wake and
