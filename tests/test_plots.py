@@ -79,3 +79,15 @@ def test_a_statistic_row_is_kept_as_a_row_only(tmp_path):
     run = plots.Run(values, "test")
     assert [figure.value for figure in plots.select([run], "row", "comp_hysteresis", "slow_cold")] == [0.035]
     assert plots.select([run], "comp", "offset_over_hyst") == []
+
+
+def test_a_failed_run_gives_no_figure(tmp_path):
+    write_log(tmp_path, "iq", "tt", "i_listen_ua = 0.0000000000e+00\nError: incomplete or empty netlist\n", "run.log")
+    write_log(tmp_path, "noise", "tt", "noise_over_hyst = 0.045\n", "run.log")
+    write_log(tmp_path, "noise", "slow_cold", "noise_over_hyst = 0.0068\nError: Transient op failed, timestep too small\n", "run.log")
+    write_log(tmp_path, "wake", "tt", "trim_code = 11\nwake bench failed: wake_chain at tt: doAnalyses: TRAN:  Timestep too small\n")
+    run = plots.Run(tmp_path, "test")
+    assert plots.select([run], "iq", "i_listen_ua", "tt") == []
+    assert [figure.value for figure in plots.select([run], "noise", "noise_over_hyst", "tt")] == [0.045]
+    assert plots.select([run], "noise", "noise_over_hyst", "slow_cold") == []
+    assert plots.select([run], "wake", "trim_code", "tt") == []

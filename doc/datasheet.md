@@ -87,38 +87,38 @@ injected as a seeded source, because ngspice's devices are silent in a transient
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | Listening current, logic included | 1.2 V, 27 C, no RF, clock running | | not in these runs | | uA | |
-| Listening current, analog core | corner supply and temperature | 7.99 | 7.99 | 7.99 | uA | schematic, logic co-simulated, its current excluded; tt only; run A |
-| Power-down current | PD high, clock running, stopped high or low | | not in these runs | | nA | |
-| Reference current | after a supply ramp | | not in these runs | | nA | |
-| BIAS_OK delay | from PD release | | not in these runs | | us | |
-| Settle time | from PD release, no RF | | not in these runs | | us | |
-| End of SETTLE | from PD release | | not in these runs | | us | |
-| Wake time | -40 dBm, 14 kHz, THR = 3 | 3.19 | 3.19 | 3.19 | periods | schematic, logic co-simulated; tt only; run B |
-| Wake time | -46 dBm, 14 kHz, THR = 3 | 3.25 | 3.25 | 3.25 | periods | schematic, logic co-simulated; tt only; run B |
-| Rectified detector current | -40 dBm at 5.8 GHz | 223 | 223 | 223 | nA | schematic, logic co-simulated; tt only; run B |
-| Window low edge | sampling band of the clock | 7.7 | 8.58-9.19 | 10.2 | kHz | schematic, logic co-simulated; run C |
-| Window high edge | sampling band of the clock | 18 | 19.8-23.4 | 25.7 | kHz | schematic, logic co-simulated; run C |
-| Short ramp | at the trim code | 31 | 35 | 39.8 | us | schematic, logic co-simulated; run C |
-| Long ramp | at the trim code | 89.95 | 101 | 114.2 | us | schematic, logic co-simulated; run C |
-| Trim code (WTRIM) | trimmed at 1.2 V, 27 C | 2 | 11 | 28 |  | schematic, logic co-simulated; run C |
-| Amplifier gain | 14 kHz, in circuit | | not in these runs | | dB | |
-| Amplifier high-pass corner | biased from the reference | | not in these runs | | kHz | |
-| Amplifier phase margin | listening and SETTLE, the smaller | | not in these runs | | deg | |
-| Comparator hysteresis | nominal devices | | not in these runs | | mV | |
-| Comparator offset sigma over hysteresis | 30 mismatch samples, no trim | | not in these runs | |  | |
-| Noise at VAMP over hysteresis | 0.5-60 kHz, from .noise (estimate) | | not in these runs | |  | |
-| COMP edge into the logic | 10-90% | | not in these runs | | ns | |
+| Listening current, analog core | corner supply and temperature | 8.07 | 8.07 | 8.07 | uA | extracted bbamp and envdet, the rest schematic, logic co-simulated, its current excluded; tt only; run A |
+| Power-down current | PD high, clock running, stopped high or low | 6.83 | 10.5 | 132 | nA | extracted bbamp and envdet, the rest schematic, logic on transistors; run B |
+| Reference current | after a supply ramp | 56.3 | 100 | 193 | nA | extracted bbamp and envdet, the rest schematic; run B |
+| BIAS_OK delay | from PD release | 2 | 3.5 | 7.5 | us | extracted bbamp and envdet, the rest schematic; run B |
+| Settle time | from PD release, no RF | 133.6 | 137.5 | 141.4 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| End of SETTLE | from PD release | 133.6 | 137.5 | 141.4 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Wake time | -40 dBm, 14 kHz, THR = 3 | 3.19 | 3.19 | 3.25 | periods | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Wake time | -46 dBm, 14 kHz, THR = 3 | 3.25 | 3.25 | 3.25 | periods | extracted bbamp and envdet, the rest schematic, logic co-simulated; tt only; run B |
+| Rectified detector current | -40 dBm at 5.8 GHz | 211 | 230 | 244 | nA | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Window low edge | sampling band of the clock | 7.7 | 8.58-9.19 | 10.2 | kHz | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Window high edge | sampling band of the clock | 18 | 19.8-23.4 | 25.7 | kHz | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Short ramp | at the trim code | 31 | 35 | 39.8 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Long ramp | at the trim code | 89.95 | 101 | 114.2 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Trim code (WTRIM) | trimmed at 1.2 V, 27 C | 2 | 11 | 28 |  | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
+| Amplifier gain | 14 kHz, in circuit | 14 | 14.1 (median) | 14.3 | dB | extracted bbamp and envdet, the rest schematic; run B |
+| Amplifier high-pass corner | biased from the reference | 0.601 | 1.06 (median) | 2.12 | kHz | extracted bbamp and envdet, the rest schematic; run B |
+| Amplifier phase margin | listening and SETTLE, the smaller | 84.6 | 88.5 (median) | 90.5 | deg | extracted bbamp and envdet, the rest schematic; run B |
+| Comparator hysteresis | nominal devices | 21.8 | 21.8 | 24.6 | mV | extracted bbamp and envdet, the rest schematic; tt, fast_hot only; run B |
+| Comparator offset sigma over hysteresis | 30 mismatch samples, no trim | 0.049 | 0.053 | 0.064 |  | schematic; run B |
+| Noise at VAMP over hysteresis | 0.5-60 kHz, from .noise (estimate) | 0.042 | 0.045 | 0.045 |  | extracted bbamp and envdet, the rest schematic; tt, fast_hot only; run B |
+| COMP edge into the logic | 10-90% | 0.1 | 0.14 | 0.24 | ns | extracted bbamp and envdet, the rest schematic; run B |
 
-Run A: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen, files of 2026-12-21.
-Run B: datasheet sweep of commit 9462fbd, build/signoff/datasheet-wake, files of 2026-12-21.
-Run C: datasheet sweep of commit 9462fbd, build/signoff/datasheet-window, files of 2026-12-21.
-Run D: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen-supply, files of 2026-12-21.
-Run E: datasheet sweep of commit 9462fbd, build/signoff/datasheet-listen-temperature, files of 2026-12-21.
+Run A: datasheet sweep of commit 1f4899d, build/signoff/datasheet-listen, files of 2026-12-21.
+Run B: sign-off run of commit a3aa760 (clean clone, stopped after its spec check), build/signoff/run-a3aa760, files of 2026-12-21.
+Run C: datasheet sweep of commit 1f4899d, build/signoff/datasheet-wake, files of 2026-12-21.
+Run D: datasheet sweep of commit 1f4899d, build/signoff/datasheet-listen-supply, files of 2026-12-21.
+Run E: datasheet sweep of commit 1f4899d, build/signoff/datasheet-listen-temperature, files of 2026-12-21.
 
-Wake time against input power: run B (tt pin_dbm=-50, tt pin_dbm=-46, tt pin_dbm=-40).
-Window: run C (tt, slow_cold, fast_hot).
+Wake time against input power: run B (tt pin_dbm=-46, tt pin_dbm=-40); run C (tt pin_dbm=-50, tt pin_dbm=-48, tt pin_dbm=-44).
+Window: run B (tt, slow_cold, fast_hot).
 Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=-20, tt temp=85).
-13 rows have no figure in these runs; a sign-off run has them.
+1 rows have no figure in these runs; a sign-off run has them.
 <!-- END CHARACTERISTICS -->
 
 ## Typical curves
@@ -217,26 +217,28 @@ The detector and the amplifier are drawn by a KLayout Python script. In the dete
 replica devices alternate A B B A between dummies, and their loads are interleaved the same way. In
 the amplifier the input pair's halves alternate A B B A and the feedback capacitors sit in a
 common-centroid array inside a ring of dummies. Each has a sign-off configuration of its own (DRC,
-LVS and a row on the extracted block), and the chain benches simulate their extracted netlists. The bias, comparator and delay cells and the logic
-are not drawn yet.
+LVS and a row on the extracted block), and the chain benches simulate their extracted netlists. The bias, comparator and delay cells are not drawn
+yet; the logic is placed and routed by OpenROAD.
 
 ## Not yet measured or not met
 
-- The runs named with the table are on the schematics of commit 9462fbd, made before the drawn
-  envdet and bbamp, envdet's power-down switch and clamp amplifier, and the board match retuned to
-  33 fF were merged. Regenerated from a sign-off run, the table and curves take every figure that
-  run has; the sweeps (wake time at levels other than -40 and -46 dBm, the listening current away
-  from 1.2 V and 27 C) are rerun on the same commit by `make -j 2 datasheet-runs`.
-- The listening current with the logic on transistors is measured at 1.2 V, 27 C and tt only. Away
-  from that point the curves give the analog core alone.
-- Wake time against input power is simulated at tt only, at -40, -46 and -50 dBm in these runs;
-  -44 and -48 dBm were left out to keep the sweep within its simulation budget.
-- The quiet rows (no wake for 6 and 32 kHz envelopes at -40 and -20 dBm, and for 242 and 270 kHz
-  aliases) are judged by the reject bench of the sign-off run and are not in these runs. The logic's
-  own testbench rejects 6, 25, 32, 242 and 270 kHz, and the 10 s model record of random envelopes
-  at -20 dBm (`make record`, 2026-12-21, model with parameters from the schematic) had no false wake.
+- The table comes from the sign-off run of commit a3aa760 (clean clone, stopped after its spec
+  check) and the datasheet sweeps of commit 1f4899d, with the detector and the amplifier extracted.
+  The amplifier's DC-feedback replicas were shortened after that run: its high-pass corner is now
+  0.59-1.78 kHz over the corners (signoff sim amp, commit 6de6384), not the 0.60-2.12 kHz of the
+  table, which holds that run's mismatch samples too.
+- The listening current with the logic on transistors is not measured: the routed logic on
+  transistors stops at a clock edge in ngspice. The curves give the analog core with the logic
+  co-simulated (8.08 uA at 1.2 V, 27 C, tt); the logic and its switch add about 0.2 uA.
+- Wake time against input power is simulated at tt only, at -40 to -50 dBm.
+- The quiet rows are judged by the reject bench (README, Results): no wake at 6 and 32 kHz at -40
+  and -20 dBm at tt, and for 242 and 270 kHz aliases; at slow_cold the -20 dBm runs stop in the
+  simulator, and at fast_hot COMP takes one edge in the 250 us after a 32 kHz -20 dBm interferer.
+  The logic's own testbench rejects 6, 25, 32, 242 and 270 kHz, and the 10 s model record of random
+  envelopes at -20 dBm (`make record`, 2026-12-21, model with parameters from the schematic) had no
+  false wake.
 - The listening benches drive CLK with 2 ns edges. Slower edges, up to the 50 ns of the power-down
-  bench, are not simulated with the logic running.
+  bench, are not simulated with the logic running (the co-simulation stops with 50 ns edges).
 - Absolute maximum ratings and ESD are not characterised.
 
 ## Regenerating the curves and the table
