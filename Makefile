@@ -23,9 +23,9 @@ $(COSIM): rtl/isotol_logic_cosim.sv build/logic/isotol_logic.v
 	  || { cat build/logic/cosim.log; rm -f $@; exit 1; }
 
 # EXTRACTED NETLISTS
-# Magic's extractions of the detector and the amplifier, with their parallel fingers merged into one
-# device each; the benches simulate them (signoff/isotol.toml, extracted).
-EXTRACT_CELLS := envdet bbamp
+# Magic's extraction of the detector, with its parallel fingers merged into one device each; the
+# chain simulates it (signoff/isotol.toml, extracted).
+EXTRACT_CELLS := envdet
 EXTRACTED := $(EXTRACT_CELLS:%=build/extracted/%.merged.spice)
 .PHONY: extracted
 extracted: $(EXTRACTED)

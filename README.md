@@ -38,7 +38,7 @@ are edited in xschem.
 ## Results
 
 Figures of this release (2026-12-21). The detector and the amplifier are simulated from their
-extracted layouts (fingers merged), the rest from schematics; the chain rows have the logic
+extracted layouts, the rest from schematics; the chain rows have the logic
 co-simulated (d_cosim), the power-down and power-on rows the routed logic on transistors. Most rows
 come from the sign-off run (`bash .ci/run`, clean clone, empty HOME) of commit a3aa760, stopped
 by hand after its spec check (run A). Rows whose blocks or benches changed after it were rerun
@@ -140,9 +140,10 @@ row is open. The specification words the settle and wake rows with the rest of t
 transistors; `make chain-transistors` runs them so at tt (figures below).
 
 The detector and the amplifier are drawn (layout/draw.py, the kit's PCells) and the chain
-simulates their extracted netlists (capacitance only), Magic's with their parallel fingers merged
-(layout/merge.py): 13 transistors for the detector's 67 fingers and 30 for the amplifier's 109.
-A fault patched into a drawing reaches them through `make extracted`. The rest (bias,
+simulates their extracted netlists (capacitance only): the detector's is Magic's with its
+parallel fingers merged (layout/merge.py, 13 transistors for 67 fingers), the amplifier's is
+signoff's own, so that a slip planted in its drawing reaches the chain (`signoff extract` refuses
+a drawing that differs from its schematic). The rest (bias,
 comparator, delay cells, the logic's switch) is simulated from its schematic with estimated wire
 loads. At -20 dBm the 2 MHz carrier that gives the 5.8 GHz run's rectified current (averaged over
 the carrier's first period, with the detector's drain held by its capacitor as at 5.8 GHz) is
@@ -173,8 +174,8 @@ and noise run.
 
 The whole sign-off run is estimated at about 330 thread-minutes (the sum of the runs above),
 over the 250 of its budget: the ten reject runs are about half of it (signoff/pending,
-simulation_time). The truncation-error tolerance of 14 and the merged amplifier extraction
-halved a -20 dBm reject run's CPU time, which is still over its 15-minute target.
+simulation_time). The truncation-error tolerance of 14 cut a -20 dBm reject run's CPU time by about
+a third, which is still over its 15-minute target.
 
 The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
 (`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.

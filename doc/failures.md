@@ -204,7 +204,10 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   detector's (30 transistors for 109 fingers) cut the CPU time of that run by a fifth, and a
   truncation-error tolerance of 14 (xtrtol, twice ngspice's default of 7) by another third: 47
   points a microsecond, every COMP edge of the run within 0.2 us of the run at 7 and the same count.
-  The co-simulated chain benches all run with it.
+  The co-simulated chain benches all run with xtrtol = 14. The merged amplifier was taken back: in
+  the sign-off run of commit cf9d90e the two faults planted in its drawing failed to build, since
+  `signoff extract` refuses a drawing that differs from its schematic, so the merged netlist could
+  not carry them. The amplifier is simulated from signoff's own extraction again.
 - **Both -20 dBm reject runs at slow_cold stop; not fixed.** With the merged amplifier and xtrtol =
   14 (signoff sim reject at slow_cold, commit 5c3983a) the 32 kHz run stopped with "timestep too
   small" at 323 us (ngspice naming node PD) and the 6 kHz run at 839 us (node VREP), both inside the
