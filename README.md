@@ -62,7 +62,7 @@ gives min, typical and max over the corners and the curves.
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |
-| quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 | - | - | reject, run A (-40 dBm) and 5c3983a (-20 dBm) |
+| quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 (-20 dBm: with the amplifier's extraction merged; stops with signoff's own, pending) | - | - | reject, run A (-40 dBm) and 5c3983a (-20 dBm) |
 | quiet (wakes, -20 dBm) | 0 | 0 | stops (pending) | 0 | reject, 5c3983a |
 | quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | stops (pending) | 2 | reject, 5c3983a |
 | quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | stops (pending) | **1 at 32 kHz** (pending) | reject, 5c3983a |

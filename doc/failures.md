@@ -207,7 +207,11 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   The co-simulated chain benches all run with xtrtol = 14. The merged amplifier was taken back: in
   the sign-off run of commit cf9d90e the two faults planted in its drawing failed to build, since
   `signoff extract` refuses a drawing that differs from its schematic, so the merged netlist could
-  not carry them. The amplifier is simulated from signoff's own extraction again.
+  not carry them. The amplifier is simulated from signoff's own extraction again. In the sign-off run
+  of commit 9969bdd that followed, the tt reject runs at -20 dBm then stopped with "timestep too
+  small" inside the interferer (32 kHz at 198 us, 6 kHz at 339 us), which had passed with the merged
+  amplifier: in overload the looser tolerance leaves these runs at the edge of convergence (see the
+  slow_cold runs below, one of which ran through at xtrtol = 7). Not fixed (signoff/pending).
 - **Both -20 dBm reject runs at slow_cold stop; not fixed.** With the merged amplifier and xtrtol =
   14 (signoff sim reject at slow_cold, commit 5c3983a) the 32 kHz run stopped with "timestep too
   small" at 323 us (ngspice naming node PD) and the 6 kHz run at 839 us (node VREP), both inside the
