@@ -217,8 +217,11 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   small" at 323 us (ngspice naming node PD) and the 6 kHz run at 839 us (node VREP), both inside the
   interferer, where the detector's clamp is out of headroom at that corner's 27.8 uA (review R4-1).
   In the sign-off run of commit a3aa760 (xtrtol = 7, signoff's own amplifier extraction) the same two
-  runs had not ended after 90 minutes of wall time on a loaded machine. The rows quiet,
-  quiet_two_edges and quiet_after stay open (signoff/pending).
+  runs had not ended after 90 minutes of wall time on a loaded machine. The 32 kHz deck of commit
+  5c3983a rerun by hand at xtrtol = 7 ran to its end: no wake, two or three COMP edges a period,
+  none after the interferer, VAMP up to 1.090 V (30 minutes of wall time). So the stop comes with
+  the looser tolerance, and the reject bench needs xtrtol = 7 back at about twice the CPU time. The
+  rows quiet, quiet_two_edges and quiet_after stay open (signoff/pending).
 - **The chain's operating point failed at slow_cold with the logic co-simulated** (NaN at every
   gmin and source step). The chain runs now power the macro up from zero with PD high (uic, 0.5 us
   ramp), as a battery insertion does: no operating point is needed, and the slow_cold settle, wake and
