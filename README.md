@@ -66,7 +66,7 @@ gives min, typical and max over the corners and the curves.
 | quiet (wakes, -20 dBm) | 0 | 0 | stops (pending) | 0 | reject, 5c3983a |
 | quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | stops (pending) | 2 | reject, 5c3983a |
 | quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | stops (pending) | **1 at 32 kHz** (pending) | reject, 5c3983a |
-| quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 5c3983a |
+| quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 5c3983a and sign-off run of 9969bdd |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
 | amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.4 | amp, 6de6384 |
