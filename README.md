@@ -58,7 +58,7 @@ gives min, typical and max over the corners and the curves.
 | settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle, run A |
 | wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake, run A |
 | function_typical (periods) | <= 4 | 3.194 | - | - | wake, run A |
-| sensitivity_46dbm, stretch (periods) | <= 4 | 3.248 | - | - | wake, run A |
+| sensitivity_46dbm, stretch (periods) | <= 4 | not met at tt: with the drive at the 5.8 GHz current, WAKE comes later than four periods (the first falling COMP edges are lost); 3.248 with the 2 MHz drive, which is 1.4-1.7 dB stronger (review R4-6) | - | - | wake, run A (2 MHz drive) |
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |
@@ -145,9 +145,11 @@ parallel fingers merged (layout/merge.py, 13 transistors for 67 fingers), the am
 signoff's own, so that a slip planted in its drawing reaches the chain (`signoff extract` refuses
 a drawing that differs from its schematic). The rest (bias,
 comparator, delay cells, the logic's switch) is simulated from its schematic with estimated wire
-loads. At -20 dBm the 2 MHz carrier that gives the 5.8 GHz run's rectified current (averaged over
-the carrier's first period, with the detector's drain held by its capacitor as at 5.8 GHz) is
-3.6 V at RFIN: overload is simulated through that substitute.
+loads. The RF level is a 2 MHz carrier whose rectified current, averaged over the carrier's first
+period with the detector's drain held by its capacitor as at 5.8 GHz, matches the 5.8 GHz run's.
+Held on, the carrier drives the detector 1.4-1.7 dB harder than the 5.8 GHz current (review R4-6),
+so the wake times and the datasheet's wake time against input power are optimistic by that much.
+At -20 dBm the carrier is 3.6 V at RFIN: overload is simulated through that substitute.
 
 ## Simulation time
 
