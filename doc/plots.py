@@ -282,7 +282,6 @@ CHARACTERISTICS = [
     ("Settle time", "from PD release, no RF", "settle", "t_settle_us", "us", {}, 4),
     ("End of SETTLE", "from PD release", "settle", "settle_end_us", "us", {}, 4),
     ("Wake time", "-40 dBm, 14 kHz, THR = 3", "wake", "t_wake_periods", "periods", {"pin_dbm": -40.0}, 3),
-    # the bench reaches -46 dBm with the 2 MHz drive; the row is not met at the 5.8 GHz current (review R4-6)
     ("Wake time", "-46 dBm, 14 kHz, THR = 3, 2 MHz drive, which is 1.4-1.7 dB stronger than the 5.8 GHz current "
      "(review R4-6); not met at tt with the drive at the 5.8 GHz current: WAKE comes later than four periods "
      "(the first falling COMP edges are lost)", "wake", "t_wake_periods", "periods", {"pin_dbm": -46.0}, 3),

@@ -58,7 +58,7 @@ gives min, typical and max over the corners and the curves.
 | settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle, run A |
 | wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake, run A |
 | function_typical (periods) | <= 4 | 3.194 | - | - | wake, run A |
-| sensitivity_46dbm, stretch (periods) | <= 4 | not met at tt: with the drive at the 5.8 GHz current, WAKE comes later than four periods (the first falling COMP edges are lost); 3.248 with the 2 MHz drive, which is 1.4-1.7 dB stronger (review R4-6) | - | - | wake, run A (2 MHz drive) |
+| sensitivity_46dbm, stretch (periods) | <= 4 | not met at tt: with the drive at the 5.8 GHz current, WAKE comes later than four periods (the first falling COMP edges are lost); 3.248 with the 2 MHz drive, which is 1.4-1.7 dB stronger (review R4-6) | - | - | wake, run A (2 MHz drive); the 5.8 GHz case: signoff/pending |
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |

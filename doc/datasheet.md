@@ -129,9 +129,9 @@ Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=
 
 **Wake time against input power** at tt, THR = 3, from the pattern's start to WAKE in pattern
 periods. Each point is one chain run on transistors (schematic, logic co-simulated) driven by the
-2 MHz carrier, 1.4-1.7 dB stronger than the 5.8 GHz current (review R4-6), with the detector's
-estimated noise injected from a fixed seed, so a point is one draw and not an average. At the
-5.8 GHz level, -46 dBm is not met at tt: WAKE comes later than four periods. A
+2 MHz carrier, with the detector's estimated noise injected from a fixed seed, so a point is one
+draw and not an average. At the 5.8 GHz level, -46 dBm is not met at tt: WAKE comes later than
+four periods. A
 triangle marks a run in which WAKE had not risen when the record ended, 4.25 periods after the
 pattern's start: the true wake time is longer, or there is none. As the level falls the wake time
 rises only slowly, because COMP's edges come later on a smaller envelope, until a period is missed.
