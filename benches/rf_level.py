@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 from ngspice import BenchError, run
 
 MATCH_INDUCTANCE = 14e-9  # board L-match, series inductor, tuned at tt
@@ -8,6 +10,7 @@ MATCH_SHUNT = 33e-15  # board L-match, shunt capacitor at RFIN, tuned to the dra
 SOURCE_OHMS = 50
 RF_HZ = 5.8e9
 CARRIER_HZ = 2e6
+STAIRCASE_DB = (-4, -3, -2, -1, 0, 1)  # settled-step levels about the first-period match (R4-6: 1.4-1.7 dB high)
 
 
 def available_amplitude(pin_dbm):
@@ -66,16 +69,21 @@ def find_level(measure, target, start, tolerance_db=0.2, limit=16):
     return start * 10 ** ((low + high) / 40), runs
 
 
+def _blocks(setting, netlist, source, settle=True):
+    """Bias and detector, loaded by the amplifier, with a source at RFIN or the drain."""
+    return [setting.models(), f'.include "{netlist}"',
+            f"vdd vdd 0 {setting.vdd}", "vpd pd 0 0", f"vsettle settle 0 {setting.vdd if settle else 0}",
+            "vground_detector ground_detector 0 0",
+            "xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias",
+            "xenvdet vdd ground_detector pd rfin vdet vrep ib_det envdet",
+            "xbbamp vdd 0 pd settle vdet vrep vamp vref ib_amp bbamp",
+            *(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=2u" for name in ("ib_cmp", "ib_dls", "ib_dll")),
+            *source]
+
+
 def _detector_deck(setting, netlist, source, stop, windows, step):
-    """Bias and detector (loaded by the amplifier) driven from a source at RFIN; averages the detector's ground current."""
-    lines = [setting.models(), f'.include "{netlist}"',
-             f"vdd vdd 0 {setting.vdd}", "vpd pd 0 0", "vsettle settle 0 {vdd}".replace("{vdd}", str(setting.vdd)),
-             "vground_detector ground_detector 0 0",
-             "xbias vdd 0 pd ib_det ib_amp ib_cmp ib_dls ib_dll bias_ok bias",
-             "xenvdet vdd ground_detector pd rfin vdet vrep ib_det envdet",
-             "xbbamp vdd 0 pd settle vdet vrep vamp vref ib_amp bbamp",
-             *(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=2u" for name in ("ib_cmp", "ib_dls", "ib_dll")),
-             *source, ".control", f"tran {step} {stop}"]
+    """The blocks driven at RFIN; averages the detector's ground current over each window."""
+    lines = [*_blocks(setting, netlist, source), ".control", f"tran {step} {stop}"]
     lines += [f"meas tran {name} avg i(vground_detector) from={start:.6g} to={end:.6g}" for name, start, end in windows]
     lines += [".endc"]
     return "\n".join(lines)
@@ -124,8 +132,73 @@ def carrier_current(setting, amplitude, name="carrier"):
     return abs(found["driven"] - found["rest"])
 
 
+def settled_level(amplitudes, steps, target):
+    """Amplitude whose settled drain step equals target, interpolated on log scales between staircase levels.
+
+    amplitudes must rise and steps must rise with them; a target outside the staircase raises BenchError."""
+    amplitudes, steps = np.asarray(amplitudes, float), np.asarray(steps, float)
+    if amplitudes.shape != steps.shape or amplitudes.size < 2:
+        raise BenchError("settled_level: amplitudes and steps must be equal arrays of two levels or more")
+    if not (np.all(np.isfinite(steps)) and np.all(steps > 0) and np.all(amplitudes > 0) and target > 0):
+        raise BenchError(f"settled_level: every step, amplitude and the target must be positive ({steps}, {target})")
+    if np.any(np.diff(amplitudes) <= 0) or np.any(np.diff(steps) <= 0):
+        raise BenchError(f"settled_level: the drain steps do not rise with the carrier ({steps})")
+    if not steps[0] <= target <= steps[-1]:
+        raise BenchError(f"settled_level: the target {target:.4g} is outside the staircase's steps "
+                         f"{steps[0]:.4g} to {steps[-1]:.4g}")
+    return float(np.exp(np.interp(np.log(target), np.log(steps), np.log(amplitudes))))
+
+
+def linear_load(step_full, step_tenth):
+    """True where the drain step of a current is at least half of ten times that of a tenth of it: the
+    detector's load is linear there and the clamp does not conduct."""
+    if not (step_tenth > 0 and math.isfinite(step_full) and math.isfinite(step_tenth)):
+        raise BenchError(f"linear_load: steps {step_full} and {step_tenth} are not a rising pair")
+    return step_full >= 5 * step_tenth
+
+
+def dc_steps(setting, current, name="dc_step"):
+    """VREP - VDET above rest with a DC current drawn at the detector's drain: at the current and at a tenth."""
+    resistance, inductance = output_impedance()
+    source = [f"rsource rfin rfin_1 {resistance:.6g}", f"lsource rfin_1 0 {inductance:.6g}",
+              "iprobe xenvdet.d 0 dc 0"]
+    lines = [*_blocks(setting, setting.netlist, source, settle=False), ".control",
+        f"dc iprobe 0 {current:.6g} {current / 10:.6g}", "let step = v(vrep) - v(vdet) - (v(vrep)[0] - v(vdet)[0])",
+        "let step_tenth = step[1]", "let step_full = step[10]", "print step_tenth step_full", ".endc"]
+    found = run(setting, name, "\n".join(lines), wanted=("step_tenth", "step_full"), operating_point=True)
+    return found["step_full"], found["step_tenth"]
+
+
+def settled_steps(setting, amplitudes, name="carrier_settled"):
+    """Settled VREP - VDET above rest for a 2 MHz carrier at each amplitude in turn (a staircase, 20 us a level)."""
+    resistance, inductance = output_impedance()
+    first, length, edge = 20e-6, 20e-6, 1e-6
+    corners = [(0.0, 0.0), (first, 0.0)]
+    for index, amplitude in enumerate(amplitudes):
+        corners += [(first + index * length + edge, amplitude), (first + (index + 1) * length, amplitude)]
+    stop = first + len(amplitudes) * length
+    source = ["vlevel level 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in corners) + ")",
+              f"bcarrier carrier 0 v = v(level) * sin({2 * math.pi * CARRIER_HZ:.9g} * time)",
+              f"rsource carrier rfin_1 {resistance:.6g}", f"lsource rfin_1 rfin {inductance:.6g}"]
+    # the last 5 us of each level: the detector's slower pole has settled to well under 1%
+    lines = [*_blocks(setting, setting.netlist, source, settle=False), ".control",
+        f"tran 10n {stop:.9g} 0 20n", "let step = v(vrep) - v(vdet)",
+        f"meas tran rest avg step from={first - 5e-6:.9g} to={first:.9g}",
+        *(f"meas tran level_{index} avg step from={first + (index + 1) * length - 5e-6:.9g} "
+          f"to={first + (index + 1) * length:.9g}" for index in range(len(amplitudes))), ".endc"]
+    wanted = ["rest", *(f"level_{index}" for index in range(len(amplitudes)))]
+    found = run(setting, name, "\n".join(lines), wanted=wanted, operating_point=True)
+    return np.array([found[f"level_{index}"] - found["rest"] for index in range(len(amplitudes))])
+
+
 def calibrate(setting, pin_dbm, report=print, compare_quasi_static=False):
-    """2 MHz amplitude at RFIN whose rectified current equals that of pin_dbm at 5.8 GHz at this corner."""
+    """2 MHz amplitude at RFIN that drives the detector as pin_dbm does at 5.8 GHz at this corner.
+
+    Where the detector's load is linear at the 5.8 GHz current, the carrier's settled drain step is
+    matched to the step of that current drawn at the drain as DC: the 2 MHz carrier's rectified current
+    keeps growing after its first period, so a match over that period alone drives 1.4-1.7 dB harder.
+    Where the clamp conducts (an interferer), the clamp takes the current, not a step, so the
+    first-period current is matched."""
     target, settled = rf_current(setting, pin_dbm)
     if not settled:
         raise BenchError(f"rf at {setting.corner}: the 5.8 GHz current did not settle within 1% over its last two averages")
@@ -141,8 +214,20 @@ def calibrate(setting, pin_dbm, report=print, compare_quasi_static=False):
         count += 1
         return carrier_current(setting, amplitude, name=f"carrier_{count}")
 
-    amplitude, runs = find_level(measure, target, 0.4 * 10 ** ((pin_dbm + 40) / 20))
+    first_period, runs = find_level(measure, target, 0.4 * 10 ** ((pin_dbm + 40) / 20))
     report(f"rf_current_na = {target * 1e9:.4g}")
-    report(f"carrier_amplitude_mv = {amplitude * 1e3:.4g}")
+    report(f"first_period_amplitude_mv = {first_period * 1e3:.4g}")
     report(f"level_runs = {runs}")
+    step_full, step_tenth = dc_steps(setting, target)
+    report(f"dc_step_mv = {step_full * 1e3:.4g}")
+    if not linear_load(step_full, step_tenth):
+        report("calibration on the first period's current: the clamp conducts at this current")
+        report(f"carrier_amplitude_mv = {first_period * 1e3:.4g}")
+        return first_period
+    amplitudes = first_period * 10 ** (np.array(STAIRCASE_DB) / 20)
+    amplitude = settled_level(amplitudes, settled_steps(setting, amplitudes), step_full)
+    check = settled_steps(setting, [amplitude], name="carrier_check")[0]
+    report(f"carrier_amplitude_mv = {amplitude * 1e3:.4g}")
+    report(f"settled_step_mv = {check * 1e3:.4g}")
+    report(f"drive_error_db = {20 * math.log10(check / step_full):.4g}")
     return amplitude
