@@ -10,7 +10,9 @@ MATCH_SHUNT = 33e-15  # board L-match, shunt capacitor at RFIN, tuned to the dra
 SOURCE_OHMS = 50
 RF_HZ = 5.8e9
 CARRIER_HZ = 2e6
-STAIRCASE_DB = (-4, -3, -2, -1, 0, 1)  # settled-step levels about the first-period match (R4-6: 1.4-1.7 dB high)
+STAIRCASE_DB = (-8, -6, -4, -2, 0, 2)  # settled-step levels about the first-period match, which reads 1-3 dB high
+DRIVE_TOLERANCE_DB = 0.1  # the check run's error that sends the level to one more correction
+CORRECTIONS = 2
 
 
 def available_amplitude(pin_dbm):
@@ -170,9 +172,9 @@ def dc_steps(setting, current, name="dc_step"):
 
 
 def settled_steps(setting, amplitudes, name="carrier_settled"):
-    """Settled VREP - VDET above rest for a 2 MHz carrier at each amplitude in turn (a staircase, 20 us a level)."""
+    """Settled VREP - VDET above rest for a 2 MHz carrier at each amplitude in turn (a staircase, 40 us a level)."""
     resistance, inductance = output_impedance()
-    first, length, edge = 20e-6, 20e-6, 1e-6
+    first, length, edge = 20e-6, 40e-6, 1e-6
     corners = [(0.0, 0.0), (first, 0.0)]
     for index, amplitude in enumerate(amplitudes):
         corners += [(first + index * length + edge, amplitude), (first + (index + 1) * length, amplitude)]
@@ -180,7 +182,7 @@ def settled_steps(setting, amplitudes, name="carrier_settled"):
     source = ["vlevel level 0 pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in corners) + ")",
               f"bcarrier carrier 0 v = v(level) * sin({2 * math.pi * CARRIER_HZ:.9g} * time)",
               f"rsource carrier rfin_1 {resistance:.6g}", f"lsource rfin_1 rfin {inductance:.6g}"]
-    # the last 5 us of each level: the detector's slower pole has settled to well under 1%
+    # the last 5 us of each level, within 0.1% of an 80 us level at slow_cold; at 20 us a level it read 4% low
     lines = [*_blocks(setting, setting.netlist, source, settle=False), ".control",
         f"tran 10n {stop:.9g} 0 20n", "let step = v(vrep) - v(vdet)",
         f"meas tran rest avg step from={first - 5e-6:.9g} to={first:.9g}",
@@ -225,9 +227,16 @@ def calibrate(setting, pin_dbm, report=print, compare_quasi_static=False):
         report(f"carrier_amplitude_mv = {first_period * 1e3:.4g}")
         return first_period
     amplitudes = first_period * 10 ** (np.array(STAIRCASE_DB) / 20)
-    amplitude = settled_level(amplitudes, settled_steps(setting, amplitudes), step_full)
-    check = settled_steps(setting, [amplitude], name="carrier_check")[0]
+    steps = settled_steps(setting, amplitudes)
+    amplitude = settled_level(amplitudes, steps, step_full)
+    exponent = float(np.polyfit(np.log(amplitudes), np.log(steps), 1)[0])
+    for correction in range(CORRECTIONS + 1):
+        check = settled_steps(setting, [amplitude], name=f"carrier_check_{correction}")[0]
+        if abs(20 * math.log10(check / step_full)) <= DRIVE_TOLERANCE_DB or correction == CORRECTIONS:
+            break
+        amplitude *= (step_full / check) ** (1 / exponent)
     report(f"carrier_amplitude_mv = {amplitude * 1e3:.4g}")
+    report(f"drive_checks = {correction + 1}")
     report(f"settled_step_mv = {check * 1e3:.4g}")
     report(f"drive_error_db = {20 * math.log10(check / step_full):.4g}")
     return amplitude
