@@ -305,6 +305,8 @@ clamp's linearity at -40 dBm.
      - Calibrate on the settled step: the 2 MHz amplitude whose settled VREP - VDET equals the
        5.8 GHz current times the detector's DC transimpedance from a current drawn at the drain (the
        model bench's sweep).
-     - Chain benches print the settled step and the DC-equivalent step of the 5.8 GHz current; a
-       project row that they agree within 0.5 dB at every corner; tests/test_rf_level.py case for
-       the new target.
+     - Fixed: the calibration matches the settled step where the load is linear, and the
+       first-period current where the clamp conducts. Chain benches print dc_step_mv,
+       settled_step_mv and drive_error_db; row drive_match (within 0.5 dB, wake bench at every
+       corner); tests/test_rf_level.py cases for the interpolation and the linearity decision.
+       signoff sim wake at the three corners on commit 3862896: drive_error_db within 0.01 dB.

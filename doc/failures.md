@@ -166,6 +166,29 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   by 3.3%. Where they differ by more than 1%, the run is repeated twice and four times as long; at
   slow_cold the 46 ns run agrees within 0.3%.
 
+- **The 2 MHz carrier drove the detector 1.4-1.7 dB harder than the 5.8 GHz current (review R4-6).**
+  The calibration matched the detector's ground current over the carrier's first period, with the
+  drain held as in the 5.8 GHz run, but at 2 MHz the rectified current keeps growing after that
+  period. The carrier is now matched on the settled drain step where the detector's load is linear:
+  the 5.8 GHz current is drawn at the drain as DC, and a staircase of six carrier levels about the
+  first-period match is interpolated to the same VREP - VDET, then checked by one run at the chosen
+  level (printed as drive_error_db, row drive_match). The -40 dBm carrier fell from 408.7 to 363.2 mV
+  at tt, from 277.1 to 250.1 mV at slow_cold and from 781.1 to 564.1 mV at fast_hot, and the -46 dBm
+  one from 243.5 to 178.5 mV at tt, with every check within 0.01 dB of the DC step; WAKE came at
+  3.194, 3.248 and 3.194 periods at -40 dBm and 3.248 at -46 dBm at tt (signoff sim wake at the three
+  corners, pin_dbm -40 and -46, on commit 3862896, extracted detector and amplifier, logic
+  co-simulated). The same tt deck at -46 dBm with no carrier and the 5.8 GHz current (57.13 nA)
+  drawn at the drain as a 14 kHz on-off pulse also woke at 3.248 periods (hand run). Where the clamp conducts (the
+  -20 dBm interferers) the first-period current is still matched, because the clamp takes current,
+  not a step.
+- **The staircase's levels of 20 us read the settled step 4% low at slow_cold**, where the detector's
+  slower pole is slowest: the check run at the chosen level gave 47.36 mV against 48.98 mV of DC
+  step (drive_error_db -0.29). An 80 us level settles at 49.38 mV and reads 49.35 mV 40 us in, so the
+  levels last 40 us. At fast_hot the -46 dBm target lay 5.9 dB under the first-period match, below
+  a staircase of -4 to +1 dB, and the bench failed: the levels are now 2 dB apart from -8 to +2 dB,
+  and up to two corrections by the staircase's fitted exponent follow a check run more than 0.1 dB
+  off.
+
 - **The 270 kHz reject run stopped before simulating**: its 1 us envelope edges do not fit a 3.7 us
   period. The edges are a tenth of the period for envelopes faster than 100 kHz.
 

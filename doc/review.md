@@ -38,4 +38,4 @@ run has not passed stays open in signoff/pending.
 | R4-3 | parameter include names its detector netlist; logic bench checks it | parameters regenerated at tt from the current netlists (make model-parameters); the check is open |
 | R4-4 | pytest clamp-shaped curve; model_load_error_mv row | open: 14.7-34.1 mV |
 | R4-5 | window bench probe after 1 ms of silence | open |
-| R4-6 | chain benches print settled and DC-equivalent -40 dBm steps; row within 0.5 dB | open: 1.4-1.7 dB |
+| R4-6 | chain benches print settled and DC-equivalent -40 dBm steps; row drive_match within 0.5 dB | fixed: -0.003 to +0.010 dB at the three corners (signoff sim wake on commit 3862896) |
