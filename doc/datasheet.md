@@ -131,8 +131,8 @@ Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=
 periods. Each point is one chain run on transistors (schematic, logic co-simulated) driven by the
 2 MHz carrier, with the detector's estimated noise injected from a fixed seed, so a point is one
 draw and not an average. The points come from the datasheet sweep of commit 1f4899d, whose carrier
-was matched over its first period and drove the detector 1.4-1.7 dB harder at -40 dBm, and 2.7 dB
-harder at -46 dBm, than the settled match of the chain benches now (the wake runs of commit 3862896
+was matched over its first period: 1.0 dB larger at -40 dBm and 2.7 dB larger at -46 dBm at tt than
+the settled match of the chain benches now (the wake runs of commit 3862896
 give 3.194 periods at -40 dBm and 3.248 at -46 dBm at tt). A
 triangle marks a run in which WAKE had not risen when the record ended, 4.25 periods after the
 pattern's start: the true wake time is longer, or there is none. As the level falls the wake time
