@@ -17,6 +17,11 @@ STOP = 222e-6
 RECORDED = ("bias_ok", "comp", "fire_s", "fire_l")
 CORE_LOAD = 20e-15  # gates of the core on SETTLE and DLY_RST, estimated
 PWL_STEP = 2e-3  # a recorded input's breakpoints, every 2 mV of change
+# The logic run's clock is the host clock of macro.pins() written as a PWL with a breakpoint every
+# tenth of an edge: the same waveform, and no time step longer than 0.1 ns inside an edge. With the
+# pulse source ngspice stepped 0.8 ns into a falling edge, Newton diverged (PSP has no voltage
+# limiting) to a NaN solution, and every retry started from that NaN (doc/failures.md, Simulation).
+EDGE_POINTS = 20
 
 
 def window():
@@ -43,6 +48,20 @@ def breakpoints(time, level, step=PWL_STEP):
     return points
 
 
+def clock_source(vdd, stop, points=EDGE_POINTS):
+    """The host clock of macro.pins() as a PWL source with points along each edge, up to stop."""
+    period, edge = 1 / macro.CLOCK_HZ, macro.CLOCK_EDGE
+    corners = [(0.0, 0.0)]
+    start = period / 4
+    while start < stop:
+        for begin, low, high in ((start, 0.0, vdd), (start + period / 2, vdd, 0.0)):
+            if begin >= stop:
+                break
+            corners += [(begin + edge * k / points, low + (high - low) * k / points) for k in range(points + 1)]
+        start += period
+    return pwl("clk_source", "clk_source", corners)
+
+
 def pwl(name, node, points):
     body = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
     return f"v{name} {node} 0 pwl({body})"
@@ -65,12 +84,12 @@ def core_run(setting, code):
 
 def logic_run(setting, recorded):
     pins = [line for line in macro.pins(setting.vdd, threshold=3, trim_mode=False, trim_code=trim.NOMINAL_CODE)
-            if not line.startswith(("xchip", "cwake"))]
+            if not line.startswith(("xchip", "cwake", "vclk_source"))]
     inputs = [pwl(f"rec_{name}", name, breakpoints(recorded["time"], recorded[f"v(xchip.{name})"])) for name in RECORDED]
     deck = "\n".join([
         setting.models(), f'.include "{setting.netlist}"', f'.include "{macro.STDCELLS}"',
         f'.include "{setting.root}/build/flow/isotol_logic.spice"',
-        *pins, *inputs,
+        *pins, clock_source(setting.vdd, STOP), *inputs,
         "vmeter vdd vdd_switch 0",
         "xlogic vdd_logic 0 clk pd bias_ok thr0 thr1 thr2 thr3 trim comp fire_s fire_l logic_wake logic_settle",
         "+ logic_dly_rst isotol_logic",
