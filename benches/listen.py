@@ -17,6 +17,9 @@ STOP = 222e-6
 RECORDED = ("bias_ok", "comp", "fire_s", "fire_l")
 CORE_LOAD = 20e-15  # gates of the core on SETTLE and DLY_RST, estimated
 PWL_STEP = 2e-3  # a recorded input's breakpoints, every 2 mV of change
+# The core run steps over some edges (FIRE_S rose by 1.2 V in one 0.37 us step): such a segment is
+# cut so that no piece moves more than 20 mV, which bounds the logic run's step while an input moves.
+PWL_SEGMENT = 20e-3
 # The logic run's clock is the host clock of macro.pins() written as a PWL with a breakpoint every
 # tenth of an edge: the same waveform, and no time step longer than 0.1 ns inside an edge. With the
 # pulse source ngspice stepped 0.8 ns into a falling edge, Newton diverged (PSP has no voltage
@@ -28,8 +31,10 @@ def window():
     return f"from={AVERAGE_FROM:g} to={AVERAGE_FROM + AVERAGE_CLOCKS / macro.CLOCK_HZ:g}"
 
 
-def breakpoints(time, level, step=PWL_STEP):
-    """The points of a recorded waveform where it has moved by step since the last one kept, with its ends."""
+def breakpoints(time, level, step=PWL_STEP, segment=PWL_SEGMENT):
+    """The points of a recorded waveform where it has moved by step since the last one kept, with its ends.
+
+    A segment between kept points that moves more than segment is cut into equal pieces."""
     time, level = np.asarray(time, float), np.asarray(level, float)
     if time.size < 2 or time.shape != level.shape:
         raise BenchError("a recorded input has fewer than two points, or unequal columns")
@@ -44,6 +49,10 @@ def breakpoints(time, level, step=PWL_STEP):
     for index in kept:
         if points and time[index] <= points[-1][0]:
             continue
+        if points:
+            (begin, start), end, finish = points[-1], time[index], level[index]
+            pieces = int(np.ceil(abs(finish - start) / segment))
+            points += [(begin + (end - begin) * k / pieces, start + (finish - start) * k / pieces) for k in range(1, pieces)]
         points.append((time[index], level[index]))
     return points
 

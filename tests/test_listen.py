@@ -16,7 +16,21 @@ def test_step_kept_at_its_sample():
     points = breakpoints(time, level)
     assert points[0] == (0.0, 0.0) and points[-1] == (10e-6, 1.2)
     assert np.max(np.abs(rebuilt(time, points) - level)) == 0.0
-    assert len(points) == 4
+    # the step between two samples is cut into pieces of 20 mV: 60 pieces, 59 points inside
+    assert len(points) == 4 + 59
+    kept_time, kept_level = zip(*points)
+    assert np.max(np.abs(np.diff(kept_level))) <= 20e-3 + 1e-12
+    assert np.all(np.diff(kept_time) > 0)
+
+
+def test_long_ramp_cut_into_pieces():
+    time = np.array([0.0, 1e-6, 1.373e-6, 2e-6])
+    level = np.array([0.0, 0.0, 1.2, 1.2])
+    points = breakpoints(time, level, segment=0.1)
+    kept_time, kept_level = zip(*points)
+    assert len(points) == 4 + 11
+    assert np.max(np.abs(np.diff(kept_level))) <= 0.1 + 1e-12
+    assert np.max(np.abs(rebuilt(time, points) - level)) < 1e-12
 
 
 def test_sine_within_one_step():
