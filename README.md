@@ -39,19 +39,21 @@ are edited in xschem.
 
 Figures of this release (2026-12-21). The detector and the amplifier are simulated from their
 extracted layouts, the rest from schematics; the chain rows have the logic
-co-simulated (d_cosim), the power-down and power-on rows the routed logic on transistors. Most rows
+co-simulated (d_cosim), the power-down, power-on and listening-current rows the routed logic on transistors. Most rows
 come from the sign-off run (`bash .ci/run`, clean clone, empty HOME) of commit a3aa760, stopped
 by hand after its spec check (run A). Rows whose blocks or benches changed after it were rerun
 with `signoff sim` on later commits, named in the last column: the amplifier rows on commit
 6de6384 (shorter gate replicas of the DC feedback), the model rows on branch modelc (50e956a), the
-power-on deck on 5c3983a, the reject runs on 5c3983a. envdet and bbamp alone come from
+power-on deck on 5c3983a, the reject runs on 5c3983a, the listening current (`signoff sim
+signoff/isotol.toml iq --corner tt`, the core from schematics and extractions with the logic
+co-simulated, the routed logic on transistors in a second run) on da9e386. envdet and bbamp alone come from
 `signoff run` on their own configurations (SIGNOFF PASS: zero DRC errors, LVS match). Rows not met,
 and parts not built, are on signoff/pending with their reasons. The datasheet (doc/datasheet.md)
 gives min, typical and max over the corners and the curves.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| listen_current (uA) | <= 12 | not measured (pending; about 8.3 estimated) | - | - | iq, 5c3983a |
+| listen_current (uA) | <= 12 | 8.252 (core 8.075 with the logic co-simulated, routed logic and its switch on transistors 0.177) | - | - | iq, da9e386 |
 | powerdown_current (nA) | <= 300 | 10.5 | 6.83 | 132.4 | pd, run A |
 | settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle, run A |
 | settle_amp (us, project) | <= 120 | 78.7 | 92.5 | 30.2 | settle, run A |
@@ -135,8 +137,11 @@ times the CPU and ngspice's Newton solution turns to NaN at clock edges (doc/fai
 Simulation). The power-down bench keeps the routed logic on transistors. The listening-current
 bench (iq) takes two runs of the same 222 us: the macro with its logic co-simulated, then the
 routed logic alone on transistors behind its switch, driven by the clock and by the BIAS_OK, COMP,
-FIRE_S and FIRE_L that the first run recorded; the second run stops at a clock edge today, so the
-row is open. The specification words the settle and wake rows with the rest of the macro on
+FIRE_S and FIRE_L that the first run recorded. In that second run the clock is the host's 2 ns-edge
+clock written as a PWL with a point every 0.1 ns along each edge, and a recorded segment that moves
+more than 20 mV is cut into 20 mV pieces: the same waveforms, with the step bounded while an input
+moves. Without them ngspice stepped into a switching event, Newton ran away to a NaN (the kit's PSP
+has no voltage limiting) and every retry started from it (doc/failures.md, Simulation). The specification words the settle and wake rows with the rest of the macro on
 transistors; `make chain-transistors` runs them so at tt (figures below).
 
 The detector and the amplifier are drawn (layout/draw.py, the kit's PCells) and the chain
@@ -165,7 +170,7 @@ and noise run.
 | window | 3 | about 7 min | one record of four probes |
 | reject | 10 | 20-27 min at -20 dBm (1075-1440 s of chain), about 20 min at -40 dBm (1084-1217 s at xtrtol 7, run A) | 830 us interferer and 250 us after it, -20 dBm overload |
 | model | 3 | 6.2-6.6 min | block runs, a transistor run, Icarus |
-| iq | 1 | about 4 min, then the logic run until it stops (about 6 min) | routed logic on transistors |
+| iq | 1 | about 16 min (967 s at tt, da9e386): about 1 min of core run, the rest the logic run | routed logic on transistors, 222 us |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
 | poweron | 1 | about 15 min | bias and logic on transistors, 40 us |
 | comp | 90 | about 10 s | mismatch samples |

@@ -176,10 +176,10 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   charge of a standard-cell node, so gear stepped over a clock edge in one step of about 0.6 ns and some
   flops landed in the wrong state: SETTLE lasted 15-18 clocks instead of 32. Every transient with the
   logic on transistors now runs with chgtol = 1e-16 C (benches/macro.py, LOGIC_OPTIONS).
-- **"Timestep too small" at a clock edge, at a node resting on a rail; not fixed.** PD, CLK, THR0, COMP,
+- **"Timestep too small" at a clock edge, at a node resting on a rail; cause found in the next note.** PD, CLK, THR0, COMP,
   or the inner node of a buffer driving PD, after 15-130 us of a chain run with chgtol = 1e-15 C.
   Newton failed at every step size down to 1e-18 s. A NOR2 clock gate and four flops with PD held at
-  0 V through 1 kOhm reproduce it; PD held at +-10 mV does not fail. The cause is not found. Attempts,
+  0 V through 1 kOhm reproduce it; PD held at +-10 mV does not fail. The cause was not found then. Attempts,
   each of which still failed in at least one run: looser Newton tolerances (vntol up to 1e-4 V, abstol
   1e-11 A), a 1 TOhm shunt on every node, gmin 1e-11, ideal pin drivers, kit buffers as pin drivers,
   chgtol = 1e-16 C with reltol = 1e-3 or 1e-4 (tighter steps made it rarer: the tt runs held); with
@@ -191,6 +191,30 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   run at PD's release. Those rows stay pending (chain_convergence). The level offset works round a
   simulator failure, not a circuit one; it is kept because a host's levels are never exactly on the
   macro's rails, and the cause is still to be found.
+- **The iq bench's logic run stopped at 22.46 us ("timestep too small", node pd): a Newton
+  iterate that diverged to NaN, from which no retry could start; fixed in the bench.** The routed
+  logic alone on transistors (the iq bench's second run, commit efe8568) stopped 0.5 ns into the
+  falling CLK edge at which the reset synchroniser releases the flops. A debug wrapper around the
+  kit's PSP library (not part of the project) printed, for each Newton iteration, the largest
+  change of any unknown. ngspice had stepped 0.83 ns into the 2 ns edge; Newton swung logic nodes
+  between +1.2 and -3.7 V for ten iterations, then ran away (VDD_LOGIC 2.4 V, inner nodes 50 V,
+  700 V, 8 kV, 6.7e12 V), and from the 23rd iteration the whole solution was NaN. The kit's PSP
+  103.6 has no $limit, so nothing bounds a device voltage between iterations as the built-in MOS
+  models' limiting does. After the failed step ngspice keeps the last iterate in its solution
+  vector, and the capacitors and the OSDI models read their voltages from it: every retry, with
+  the step cut eightfold down to 1.25e-18 s, began from NaN, which is why Newton failed at every
+  step size. Writing the last accepted solution back at the PSP's first evaluation of a retry did
+  not help, since the capacitors are loaded before it. "pd" is only the first unknown ngspice
+  checks. So the stop comes from a step too long for a switching event, and it is final once
+  taken. Attempts on the same deck: KLU instead of Sparse, the same stop at 22.4615 us; trtol = 1
+  (pulse clock), past that edge to a stop at 32.23 us, a rising CLK edge (206 s of one thread);
+  the clock as a PWL of the same waveform with a point every 0.1 ns along each edge, past every
+  clock edge to a stop at 182.345 us, where ngspice tried a 13.8 ns step while the recorded FIRE_S
+  rose (the first run had stepped over its edge, so the record ramps 1.2 V in 0.37 us) and Newton
+  ran away in the same way (851 s). The bench now takes both: the clock's edges as PWL points, and
+  each recorded segment that moves more than 20 mV cut into 20 mV pieces. With them the logic run
+  ends its 222 us: listen_current 8.252 uA at tt (signoff sim iq at tt, commit da9e386, 967 s of
+  one thread for both runs). The whole macro with the logic on transistors was not rerun so.
 - **A toggle flop toggled twice on one COMP edge, so the chain never woke at tt.** The first chain run
   on transistors showed COMP at the 14 kHz pattern but no WAKE within 4.5 periods, and the window run
   read a 15 kHz period as rejected: the COMP-clocked rise toggle changed at both edges of one pulse,
