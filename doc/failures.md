@@ -214,7 +214,14 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   ran away in the same way (851 s). The bench now takes both: the clock's edges as PWL points, and
   each recorded segment that moves more than 20 mV cut into 20 mV pieces. With them the logic run
   ends its 222 us: listen_current 8.252 uA at tt (signoff sim iq at tt, commit da9e386, 967 s of
-  one thread for both runs). The whole macro with the logic on transistors was not rerun so.
+  one thread for both runs). The whole macro with the logic on transistors was tried once so, by
+  hand: the settle deck that `ISOTOL_LOGIC=transistors signoff sim settle` wrote at slow_cold
+  (-40 dBm, THR 3, commit da9e386), with only its clock replaced by the PWL clock and its record
+  cut to 60 us, ran through 60 us without a stop (486 s of one thread; WAKE below 22 nV after
+  20 us), past the 26.4 us where the pulse-clocked run had stopped (commit eb82d90). Its whole
+  350 us and the wake deck were not run; the chain benches still drive the pulse clock. The
+  power-down bench, which the change does not touch, still passes at slow_cold (6.82 nA,
+  signoff sim pd on commit da9e386).
 - **A toggle flop toggled twice on one COMP edge, so the chain never woke at tt.** The first chain run
   on transistors showed COMP at the 14 kHz pattern but no WAKE within 4.5 periods, and the window run
   read a 15 kHz period as rejected: the COMP-clocked rise toggle changed at both edges of one pulse,
