@@ -166,7 +166,9 @@ through that substitute.
 CPU time of one thread by bench, from the runs named under Results, each beside six to fifteen
 other simulations on 8 cores (so these are upper bounds). The chain figures are ngspice's own
 (chain_cpu_s); a chain bench also spends about 2.5 minutes on its trim search, RF calibration
-and noise run.
+and noise run, and a run at -40 or -46 dBm about one minute more on the settled-step staircase
+and its check (signoff sim wake at slow_cold, commit 3862896; about 12 such runs in a sign-off,
+counting the model bench's).
 
 | bench | runs in a sign-off | CPU each | what sets it |
 |---|---|---|---|
@@ -184,10 +186,11 @@ and noise run.
 | flow | 1 | about 2 min | OpenROAD, two threads |
 | faults | 3 | model bench and amp bench at every corner, logic bench | |
 
-The whole sign-off run is estimated at about 330 thread-minutes (the sum of the runs above),
+The whole sign-off run is estimated at about 340 thread-minutes (the sum of the runs above),
 over the 250 of its budget: the ten reject runs are about half of it (signoff/pending,
 simulation_time). The truncation-error tolerance of 14 cut a -20 dBm reject run's CPU time by about
-a third, which is still over its 15-minute target.
+a third, which is still over its 15-minute target. The clean-clone sign-off run of commit 101b2ed
+measured 190 thread-minutes of user CPU, but four of its -20 dBm reject runs stopped early.
 
 The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
 (`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.

@@ -150,7 +150,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   pair sees its reference through a window of fractions of VDD (commit 283895e: reject rows quiet
   and quiet_after met at the three corners, recovery first rise 0.11-0.24 periods) puts the model
   bench's operating point of the blocks at VAMP = 0.59 V instead of 0.447 V, and the operating point
-  then fails ("fell back to a transient one"). Both runs: signoff sim model at tt, on each commit.
+  then fails ("fell back to a transient one"). Both runs: signoff sim model at tt on each commit
+  (extracted detector and amplifier, the rest from schematics); the reject rows of commit 283895e
+  come from signoff sim reject there, with the logic co-simulated.
   The release keeps the earlier clamp and comparator (signoff/pending, design_review).
 
 ## Logic
