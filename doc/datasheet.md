@@ -123,6 +123,14 @@ Listening current: run A (tt); run D (tt vdd=1.08, tt vdd=1.32); run E (tt temp=
 1 rows have no figure in these runs; a sign-off run has them.
 <!-- END CHARACTERISTICS -->
 
+The wake times and the rectified current above come from run B, whose 2 MHz carrier was matched
+over its first period: 1.0 dB larger at -40 dBm and 2.7 dB larger at -46 dBm at tt than the
+settled-step match that the chain benches use now. With the settled-step match (signoff sim wake on
+commit 3862896, extracted bbamp and envdet, the rest schematic, logic co-simulated) WAKE comes at
+3.194, 3.248 and 3.194 periods at -40 dBm at tt, slow_cold and fast_hot, and at 3.248 at -46 dBm at
+tt. The listening current of the macro with its logic on transistors is 8.252 uA at tt (signoff sim
+iq on commit da9e386).
+
 ## Typical curves
 
 ![Wake time against input power](sensitivity.png)
