@@ -310,3 +310,9 @@ clamp's linearity at -40 dBm.
        settled_step_mv and drive_error_db; row drive_match (within 0.5 dB, wake bench at every
        corner); tests/test_rf_level.py cases for the interpolation and the linearity decision.
        signoff sim wake at the three corners on commit 3862896: drive_error_db within 0.01 dB.
+   * - R4-7
+     - The -46 dBm stretch row was claimed met on the wake run's one noise draw; its first falling
+       COMP edge lies within the noise of the trip point.
+     - Low
+     - Documents say not met at tt.
+     - signoff/pending, sensitivity_46dbm.

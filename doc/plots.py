@@ -282,7 +282,7 @@ CHARACTERISTICS = [
     ("Settle time", "from PD release, no RF", "settle", "t_settle_us", "us", {}, 4),
     ("End of SETTLE", "from PD release", "settle", "settle_end_us", "us", {}, 4),
     ("Wake time", "-40 dBm, 14 kHz, THR = 3", "wake", "t_wake_periods", "periods", {"pin_dbm": -40.0}, 3),
-    ("Wake time", "-46 dBm, 14 kHz, THR = 3", "wake", "t_wake_periods", "periods", {"pin_dbm": -46.0}, 3),
+    ("Wake time", "-46 dBm, 14 kHz, THR = 3; one noise draw: not met at tt, where WAKE comes later than four periods without the injected noise and in most draws", "wake", "t_wake_periods", "periods", {"pin_dbm": -46.0}, 3),
     ("Rectified detector current", "-40 dBm at 5.8 GHz", "wake", "rf_current_na", "nA", {"pin_dbm": -40.0}, 3),
     ("Window low edge", "sampling band of the clock", "window", "edge_low_khz", "kHz", {}, 3),
     ("Window high edge", "sampling band of the clock", "window", "edge_high_khz", "kHz", {}, 3),

@@ -62,7 +62,7 @@ gives min, typical and max over the corners and the curves.
 | wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake, 3862896 |
 | drive_match (dB, project) | -0.5 to 0.5 | 0.010 | 0.004 | -0.003 | wake, 3862896 |
 | function_typical (periods) | <= 4 | 3.194 | - | - | wake, 3862896 |
-| sensitivity_46dbm, stretch (periods) | <= 4 | 3.248 | - | - | wake, 3862896 |
+| sensitivity_46dbm, stretch (periods) | <= 4 | not met at tt: the first falling COMP edge lies within the noise of the comparator's trip point, so WAKE comes later than four periods without the injected noise and in most noise draws; 3.248 in the wake run's one draw (pending) | - | - | wake, 3862896 |
 | window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |

@@ -96,7 +96,7 @@ equals the 5.8 GHz current. Noise is an estimate from
 | Settle time | from PD release, no RF | 133.6 | 137.5 | 141.4 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
 | End of SETTLE | from PD release | 133.6 | 137.5 | 141.4 | us | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
 | Wake time | -40 dBm, 14 kHz, THR = 3 | 3.19 | 3.19 | 3.25 | periods | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
-| Wake time | -46 dBm, 14 kHz, THR = 3 | 3.25 | 3.25 | 3.25 | periods | extracted bbamp and envdet, the rest schematic, logic co-simulated; tt only; run B |
+| Wake time | -46 dBm, 14 kHz, THR = 3; one noise draw: not met at tt, where WAKE comes later than four periods without the injected noise and in most draws | 3.25 | 3.25 | 3.25 | periods | extracted bbamp and envdet, the rest schematic, logic co-simulated; tt only; run B |
 | Rectified detector current | -40 dBm at 5.8 GHz | 211 | 230 | 244 | nA | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
 | Window low edge | sampling band of the clock | 7.7 | 8.58-9.19 | 10.2 | kHz | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
 | Window high edge | sampling band of the clock | 18 | 19.8-23.4 | 25.7 | kHz | extracted bbamp and envdet, the rest schematic, logic co-simulated; run B |
@@ -128,7 +128,8 @@ over its first period: 1.0 dB larger at -40 dBm and 2.7 dB larger at -46 dBm at 
 settled-step match that the chain benches use now. With the settled-step match (signoff sim wake on
 commit 3862896, extracted bbamp and envdet, the rest schematic, logic co-simulated) WAKE comes at
 3.194, 3.248 and 3.194 periods at -40 dBm at tt, slow_cold and fast_hot, and at 3.248 at -46 dBm at
-tt. The listening current of the macro with its logic on transistors is 8.252 uA at tt (signoff sim
+tt in its one noise draw; without the noise and in most other draws WAKE comes later than four
+periods at -46 dBm, so that stretch row is not met. The listening current of the macro with its logic on transistors is 8.252 uA at tt (signoff sim
 iq on commit da9e386).
 
 ## Typical curves
@@ -145,6 +146,9 @@ give 3.194 periods at -40 dBm and 3.248 at -46 dBm at tt). A
 triangle marks a run in which WAKE had not risen when the record ended, 4.25 periods after the
 pattern's start: the true wake time is longer, or there is none. As the level falls the wake time
 rises only slowly, because COMP's edges come later on a smaller envelope, until a period is missed.
+Near -46 dBm the first falling COMP edge lies within the noise of the comparator's trip point, so one
+draw there can wake two periods earlier or later than another; at tt -46 dBm is not met in most
+draws.
 No point comes from the model.
 
 ![Accepted band of envelope frequencies at each corner](window.png)

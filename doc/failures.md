@@ -192,9 +192,9 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   3.194, 3.248 and 3.194 periods at -40 dBm and 3.248 at -46 dBm at tt (signoff sim wake at the three
   corners, pin_dbm -40 and -46, on commit 3862896, extracted detector and amplifier, logic
   co-simulated). The same tt deck at -46 dBm with no carrier and the 5.8 GHz current (57.13 nA)
-  drawn at the drain as a 14 kHz on-off pulse also woke at 3.248 periods (hand run). Where the clamp conducts (the
-  -20 dBm interferers) the first-period current is still matched, because the clamp takes current,
-  not a step.
+  drawn at the drain as a 14 kHz on-off pulse also woke at 3.248 periods in the same noise draw
+  (hand run). Where the clamp conducts (the -20 dBm interferers) the first-period current is still
+  matched, because the clamp takes current, not a step.
 - **The staircase's levels of 20 us read the settled step 4% low at slow_cold**, where the detector's
   slower pole is slowest: the check run at the chosen level gave 47.36 mV against 48.98 mV of DC
   step (drive_error_db -0.29). An 80 us level settles at 49.38 mV and reads 49.35 mV 40 us in, so the
