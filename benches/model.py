@@ -85,7 +85,7 @@ def small_signal(setting, load_limit, name="model_small_signal"):
         f"wrdata {name}_detector_noise.txt onoise_spectrum",
         "noise v(vamp) iprobe dec 40 100 1meg", "setplot noise3",
         f"wrdata {name}_amplifier_noise.txt onoise_spectrum",
-        # fine steps where the load is linear, coarse ones through the limiter
+        # fine steps where the load is linear, coarse ones through the clamp
         f"dc iprobe 0 {load_limit / 50:.6g} {load_limit / 5000:.6g}",
         "let step = v(vrep) - v(vdet)", f"wrdata {name}_load_fine.txt step",
         f"dc iprobe 0 {load_limit:.6g} {load_limit / 100:.6g}",
@@ -220,10 +220,10 @@ def parameters(setting, carrier, report=print):
     found, files = small_signal(setting, LOAD_LIMIT)
     load = files["load"]
     step = load["step"] - load["step"][0]
-    conductance, limiter_current, limiter_voltage, load_error = model_fit.fit_load(step, load["i-sweep"])
-    load = (conductance, limiter_current, limiter_voltage)
+    *load, load_error = model_fit.fit_load(step, load["i-sweep"])
+    conductance, clamp_voltage, clamp_conductance, clamp_square = load
     amplitudes, steps, currents = detector_law(setting, carrier, load)
-    # a current's error counts as the step error that it makes: less where the limiter conducts
+    # a current's error counts as the step error that it makes: less where the clamp conducts
     weight = currents / (model_fit.load_slope(steps, *load) * steps)
     square, knee, slope, law_error = model_fit.fit_square_law(amplitudes, currents, weight)
 
@@ -254,10 +254,11 @@ def parameters(setting, carrier, report=print):
     short_delay, short_span, long_delay, long_span = delays(setting)
     ready = bias_ready(setting)
 
-    rest_conductance = conductance + limiter_current / limiter_voltage
+    rest_conductance = float(model_fit.load_slope(0.0, *load))
     values = {
         "DETECTOR_SQUARE": square, "DETECTOR_KNEE": knee, "DETECTOR_SLOPE": slope,
-        "LOAD_CONDUCTANCE": conductance, "LIMITER_CURRENT": limiter_current, "LIMITER_VOLTAGE": limiter_voltage,
+        "LOAD_CONDUCTANCE": conductance, "CLAMP_VOLTAGE": clamp_voltage, "CLAMP_WIDTH": model_fit.CLAMP_WIDTH,
+        "CLAMP_CONDUCTANCE": clamp_conductance, "CLAMP_SQUARE": clamp_square,
         "DRAIN_CAPACITANCE": slow * rest_conductance, "OUTPUT_TAU": fast, "DETECTOR_NOISE": detector_density,
         "AMPLIFIER_GAIN": gain / _band(PATTERN_HZ, 1.0, low_tau, high_tau),
         "HIGHPASS_TAU": high_tau, "FEEDBACK_VOLTAGE": feedback_voltage, "LOWPASS_TAU": low_tau, "AMPLIFIER_NOISE": amplifier_density,
@@ -275,6 +276,8 @@ def parameters(setting, carrier, report=print):
     report(f"model_law_slope = {slope:.4g}")
     report(f"model_law_error_db = {law_error:.4g}")
     report(f"model_load_kohm = {1e-3 / rest_conductance:.4g}")
+    report(f"model_clamp_mv = {clamp_voltage * 1e3:.4g}")
+    report(f"model_clamp_ms = {clamp_conductance * 1e3:.4g}")
     report(f"model_load_error_mv = {load_error * 1e3:.4g}")
     report(f"model_pole_first_khz = {1e-3 / (2 * math.pi * slow):.4g}")
     report(f"model_pole_second_khz = {1e-3 / (2 * math.pi * fast):.4g}")

@@ -111,55 +111,105 @@ def fit_square_law(amplitude, current, weight=None):
     return square, knee, slope, 20 * error / math.log(10)
 
 
-def load_current(step, conductance, limiter_current, limiter_voltage):
-    step = np.asarray(step, float)
-    with np.errstate(over="ignore"):  # an infinite current beyond the limiter is still above any target
-        return conductance * step + limiter_current * np.expm1(step / limiter_voltage)
+# DRAIN LOAD AND CLAMP
+#
+# The drain's load draws i = G_L v + G_C u + K_C u^2 at a step v, with u = W ln(1 + exp((v - V_C)/W))
+# the step's overdrive over the clamp voltage V_C: R_L = 1/G_L below V_C, the clamp's conductance
+# G_C (and the square law K_C of its follower) above it, the two joined over a knee of width W.
+
+CLAMP_WIDTH = 1e-3  # V, W: sharp beside the clamp's knee (0.3-1.4 mV fit errors), smooth for the model's step
+CLAMP_LOWEST = 10e-3  # V, the lowest clamp voltage searched; the highest is the sweep's largest step
+CLAMP_RATIO = 1.0025  # between clamp voltages searched: a quarter of W at 0.1 V
 
 
-def load_slope(step, conductance, limiter_current, limiter_voltage):
-    """Conductance of the fitted load at a step."""
-    step = np.asarray(step, float)
-    return conductance + limiter_current / limiter_voltage * np.exp(step / limiter_voltage)
+def overdrive(step, clamp_voltage):
+    """u = W ln(1 + exp((v - V_C)/W)): zero well below the clamp voltage, v - V_C well above it."""
+    return CLAMP_WIDTH * np.logaddexp(0.0, (np.asarray(step, float) - clamp_voltage) / CLAMP_WIDTH)
 
 
-def load_step(current, conductance, limiter_current, limiter_voltage):
-    """The step that draws a current from the fitted load, by bisection (the load rises with the step)."""
-    low, high = 0.0, max(current / conductance, 1e-6)
-    for _ in range(200):
+def load_current(step, conductance, clamp_voltage, clamp_conductance, clamp_square):
+    """i = G_L v + G_C u + K_C u^2 of the fitted load at a step."""
+    over = overdrive(step, clamp_voltage)
+    return conductance * np.asarray(step, float) + clamp_conductance * over + clamp_square * over ** 2
+
+
+def load_slope(step, conductance, clamp_voltage, clamp_conductance, clamp_square):
+    """di/dv of the fitted load at a step (du/dv is the logistic of (v - V_C)/W)."""
+    share = 0.5 * (1 + np.tanh((np.asarray(step, float) - clamp_voltage) / (2 * CLAMP_WIDTH)))
+    return conductance + (clamp_conductance + 2 * clamp_square * overdrive(step, clamp_voltage)) * share
+
+
+def load_step(current, *load):
+    """The step that draws a current (a number or an array) from the fitted load, by bisection: the load
+    rises with the step and draws at least G_L v."""
+    current = np.asarray(current, float)
+    low, high = np.zeros_like(current), np.maximum(current / load[0], 1e-6)
+    for _ in range(60):
         middle = (low + high) / 2
-        if load_current(middle, conductance, limiter_current, limiter_voltage) < current:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+        below = load_current(middle, *load) < current
+        low, high = np.where(below, middle, low), np.where(below, high, middle)
+    found = (low + high) / 2
+    return float(found) if found.ndim == 0 else found
+
+
+def _conductances(columns, current, weight):
+    """G_L > 0, G_C >= 0 and K_C >= 0 by weighted least squares: the full fit, else the best of those
+    that hold K_C or G_C at zero."""
+    best = None
+    for kept in ((0, 1, 2), (0, 1), (0, 2)):
+        matrix = columns[:, kept] * weight[:, None]
+        found, *_ = np.linalg.lstsq(matrix, current * weight, rcond=None)
+        if found[0] <= 0 or np.any(found[1:] < 0):
+            continue
+        residual = float(np.sum((matrix @ found - current * weight) ** 2))
+        if best is None or residual < best[0]:
+            full = np.zeros(3)
+            full[list(kept)] = found
+            best = (residual, full)
+        if len(kept) == 3:
+            break
+    return None if best is None else best[1]
 
 
 def fit_load(step, current):
-    """(conductance, limiter current, limiter voltage, worst step error in V) of
-    i = G v + I (exp(v/V) - 1), fitted with relative weights to a load's DC curve."""
+    """(G_L, V_C, G_C, K_C, worst step error in V) of the load law, fitted to a load's DC curve: the steps
+    at currents drawn from the drain, the current rising (the step may level off or dip once clamped).
+
+    For each clamp voltage searched, the three conductances by least squares on the step errors that
+    the current errors make (each weighted by the curve's dv/di); the worst step error of the law
+    inverted at every measured current chooses among them. A clamp voltage at either end of the search
+    means that the law does not describe the curve, and fails; so does a clamp that draws less than
+    half of the sweep's largest current."""
     step, current = _checked(step, current)
-    if np.any(np.diff(step) <= 0) or np.any(np.diff(current) <= 0):
-        raise BenchError("fit_load: the step must rise with the current")
+    if np.any(np.diff(current) <= 0):
+        raise BenchError("fit_load: the current must rise along the sweep")
     if step[0] < 0 or current[0] < 0:
         raise BenchError("fit_load: the curve must start at zero or above")
-    inside = current > 0
-    step, current = step[inside], current[inside]
-    weight = 1 / current
+    voltages = CLAMP_LOWEST * CLAMP_RATIO ** np.arange(int(math.log(max(step.max(), CLAMP_LOWEST) / CLAMP_LOWEST) / math.log(CLAMP_RATIO)) + 1)
+    if voltages.size < 3:
+        raise BenchError(f"fit_load: the largest step, {step.max() * 1e3:.4g} mV, leaves no clamp voltage to search")
+    resistance = np.abs(np.gradient(step, current))
+    weight = np.maximum(resistance, 1e-3 * resistance.max())
     best = None
-    for voltage in np.geomspace(5e-3, 0.5, 300):
-        matrix = np.stack([step, np.expm1(step / voltage)], axis=1) * weight[:, None]
-        (conductance, limiter), *_ = np.linalg.lstsq(matrix, np.ones_like(step), rcond=None)
-        if conductance <= 0 or limiter < 0:
+    for index, voltage in enumerate(voltages):
+        over = overdrive(step, voltage)
+        found = _conductances(np.stack([step, over, over ** 2], axis=1), current, weight)
+        if found is None:
             continue
-        error = float(np.max(np.abs(matrix @ (conductance, limiter) - 1)))
+        load = (found[0], voltage, found[1], found[2])
+        error = float(np.max(np.abs(load_step(current, *load) - step)))
         if best is None or error < best[0]:
-            best = (error, float(conductance), float(limiter), float(voltage))
+            best = (error, index, load)
     if best is None:
-        raise BenchError("fit_load: no conductance and limiter fit the curve")
-    _, conductance, limiter, voltage = best
-    worst = max(abs(load_step(value, conductance, limiter, voltage) - measured) for value, measured in zip(current, step))
-    return conductance, limiter, voltage, worst
+        raise BenchError("fit_load: no load and clamp fit the curve")
+    worst, index, load = best
+    if index in (0, voltages.size - 1):
+        raise BenchError(f"fit_load: the clamp voltage lands on the end of its search, {load[1] * 1e3:.4g} mV "
+                         f"({voltages[0] * 1e3:.4g} to {voltages[-1] * 1e3:.4g} mV; worst step error {worst * 1e3:.3g} mV)")
+    share = 1 - load[0] * step[-1] / load_current(step[-1], *load)
+    if not share >= 0.5:
+        raise BenchError(f"fit_load: the curve shows no clamp (it draws {share:.2%} of the largest current)")
+    return (*(float(value) for value in load), worst)
 
 
 def trip_points(sweep, output, level, direction):

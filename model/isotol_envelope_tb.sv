@@ -43,7 +43,7 @@ module isotol_envelope_tb #(
       $fatal(1, "isotol_envelope_tb: a parameter is not set");
     stop = PATTERN_START + PERIODS / PATTERN_HZ;
     file = $fopen("model_envelope.txt", "w");
-    $fdisplay(file, "time v(vamp) v(comp)");
+    $fdisplay(file, "time v(vamp) v(comp) v(vdet)");
     #(RELEASE * SECOND) PD = 1'b0;
     #((SETTLE_END - RELEASE) * SECOND) SETTLE = 1'b0;
   end
@@ -53,7 +53,7 @@ module isotol_envelope_tb #(
     #(STEP * SECOND / 2.0);
     while ($realtime / SECOND < stop + STEP) begin
       CARRIER = AMPLITUDE * envelope($realtime / SECOND);
-      $fdisplay(file, "%.9e %.9e %0d", $realtime / SECOND, VAMP, COMP);
+      $fdisplay(file, "%.9e %.9e %0d %.9e", $realtime / SECOND, VAMP, COMP, VDET);
       #(STEP * SECOND);
     end
     $fclose(file);

@@ -6,9 +6,11 @@ module isotol_analog #(
   parameter real DETECTOR_SQUARE,          // A/V^2, rectified current over carrier amplitude squared
   parameter real DETECTOR_KNEE,            // V, carrier amplitude where the square law bends
   parameter real DETECTOR_SLOPE,           // log-log slope of the current far above the knee
-  parameter real LOAD_CONDUCTANCE,         // S, R_L with the transistors' output conductance
-  parameter real LIMITER_CURRENT,          // A
-  parameter real LIMITER_VOLTAGE,          // V, n*UT of the limiter
+  parameter real LOAD_CONDUCTANCE,         // S, G_L: R_L with the transistors' output conductance
+  parameter real CLAMP_VOLTAGE,            // V, V_C: the step where the clamp takes over
+  parameter real CLAMP_WIDTH,              // V, W: the knee's width
+  parameter real CLAMP_CONDUCTANCE,        // S, G_C: the clamp's conductance above V_C
+  parameter real CLAMP_SQUARE,             // A/V^2, K_C: its follower's square law
   parameter real DRAIN_CAPACITANCE,        // F, C_D and what the drain sees
   parameter real OUTPUT_TAU,               // s, R2 with C_V and the amplifier's input
   parameter real DETECTOR_NOISE,           // A/rtHz, white, into the drain
@@ -86,6 +88,28 @@ module isotol_analog #(
            * (1.0 + (amplitude / DETECTOR_KNEE) ** 2) ** ((DETECTOR_SLOPE - 2.0) / 2.0);
   endfunction
 
+  // Drain load: i = G_L v + G_C u + K_C u^2, with u = W ln(1 + exp((v - V_C)/W)) the step's
+  // overdrive over the clamp voltage, so R_L below V_C and the clamp above it.
+  function automatic real clamp_overdrive(input real step);
+    real x;
+    x = (step - CLAMP_VOLTAGE) / CLAMP_WIDTH;
+    return CLAMP_WIDTH * (x > 0.0 ? x + $ln(1.0 + $exp(-x)) : $ln(1.0 + $exp(x)));
+  endfunction
+
+  function automatic real load_current(input real step);
+    real u;
+    u = clamp_overdrive(step);
+    return LOAD_CONDUCTANCE * step + CLAMP_CONDUCTANCE * u + CLAMP_SQUARE * u * u;
+  endfunction
+
+  // di/dv, with du/dv = 1 / (1 + exp(-(v - V_C)/W))
+  function automatic real load_slope(input real step);
+    real x, share;
+    x     = (step - CLAMP_VOLTAGE) / CLAMP_WIDTH;
+    share = x > 0.0 ? 1.0 / (1.0 + $exp(-x)) : $exp(x) / (1.0 + $exp(x));
+    return LOAD_CONDUCTANCE + (CLAMP_CONDUCTANCE + 2.0 * CLAMP_SQUARE * clamp_overdrive(step)) * share;
+  endfunction
+
   real amplitude = -1.0, current = 0.0;
   real drain = 0.0;                        // V, step of the drain below the replica's
   real output_step = 0.0;                  // V, the same after R2 and C_V
@@ -123,21 +147,26 @@ module isotol_analog #(
 
   // SAMPLED CHAIN
   always #(STEP * SECOND) begin
-    real drive, limiter, load, conductance, target, fraction, threshold;
+    real drive, start, conductance, target, fraction, threshold;
     real growth, relaxed, rate;
 
-    // detector: C_D dv/dt = i - G_L v - I_LIM (exp(v/V_LIM) - 1), the load linearised at v each step
+    // detector: C_D dv/dt = i - i_L(v), stepped by its exponential with the load linearised where
+    // the step ends, found in three passes. The clamp's conductance is up to a thousand times G_L,
+    // so a step linearised where it starts would overshoot the knee (by 0.14 V from rest at 26 uA,
+    // 1.2 V at the record's 1 us step): the first pass from below stops at V_C.
     if (CARRIER != amplitude) begin
       amplitude = CARRIER;
       current   = rectified(amplitude);
     end
     drive = PD ? 0.0 : current;
     if (NOISE && !PD) drive += DETECTOR_NOISE * WHITE * gaussian();
-    limiter     = LIMITER_CURRENT * $exp(drain / LIMITER_VOLTAGE);
-    load        = LOAD_CONDUCTANCE * drain + limiter - LIMITER_CURRENT;
-    conductance = LOAD_CONDUCTANCE + limiter / LIMITER_VOLTAGE;
-    target      = drain + (drive - load) / conductance;
-    drain       = target + (drain - target) * $exp(-STEP * conductance / DRAIN_CAPACITANCE);
+    start = drain;
+    for (int pass = 0; pass < 3; pass++) begin
+      conductance = load_slope(drain);
+      target      = drain + (drive - load_current(drain)) / conductance;
+      drain       = target + (start - target) * $exp(-STEP * conductance / DRAIN_CAPACITANCE);
+      if (pass == 0 && start < CLAMP_VOLTAGE && drain > CLAMP_VOLTAGE) drain = CLAMP_VOLTAGE;
+    end
     output_step = drain + (output_step - drain) * OUTPUT_DECAY;
     VDET        = -output_step;
 

@@ -4,12 +4,14 @@ import shutil
 import pytest
 
 import model
+import model_fit
 from ngspice import BenchError, Setting
 
-# a linear chain: square law with no knee, no limiter, no high-pass droop, no noise
+# a linear chain: square law with no knee, no clamp, no high-pass droop, no noise
 LINEAR = {
     "DETECTOR_SQUARE": 1e-6, "DETECTOR_KNEE": 1e3, "DETECTOR_SLOPE": 2.0,
-    "LOAD_CONDUCTANCE": 5e-6, "LIMITER_CURRENT": 1e-18, "LIMITER_VOLTAGE": 1.0,
+    "LOAD_CONDUCTANCE": 5e-6, "CLAMP_VOLTAGE": 10.0, "CLAMP_WIDTH": 1e-3,
+    "CLAMP_CONDUCTANCE": 0.0, "CLAMP_SQUARE": 0.0,
     "DRAIN_CAPACITANCE": 4e-13, "OUTPUT_TAU": 0.1e-6, "DETECTOR_NOISE": 0.0,
     "AMPLIFIER_GAIN": 5.0, "HIGHPASS_TAU": 10.0, "FEEDBACK_VOLTAGE": 10.0, "LOWPASS_TAU": 0.1e-6,
     "AMPLIFIER_NOISE": 0.0, "AMPLIFIER_REST": 0.45, "AMPLIFIER_HIGH": 1.19, "AMPLIFIER_LOW": 0.01,
@@ -50,3 +52,17 @@ def test_missing_parameter_fails(tmp_path):
     model.write_parameters(tmp_path / model.PARAMETERS, {key: value for key, value in LINEAR.items() if key != "AMPLIFIER_GAIN"}, {}, setting)
     with pytest.raises(BenchError):
         model.model_envelope(setting, 0.2)
+
+
+@needs_icarus
+def test_clamp_holds_the_drain(tmp_path):
+    setting = setting_in(tmp_path)
+    clamped = dict(LINEAR, CLAMP_VOLTAGE=0.1, CLAMP_CONDUCTANCE=1e-3, CLAMP_SQUARE=1.0, DRAIN_CAPACITANCE=18e-12)
+    model.write_parameters(tmp_path / model.PARAMETERS, clamped, {}, setting)
+    amplitude = math.sqrt(26e-6 / 1e-6)  # 26 uA from the square law
+    data = model.model_envelope(setting, amplitude)
+    # 26 uA = G_L v + G_C u + K_C u^2, u = W ln(1 + exp((v - V_C)/W)): 104.6 mV,
+    # reached without overshooting (the carrier rises over 1 us)
+    held = model_fit.load_step(26e-6, 5e-6, 0.1, 1e-3, 1.0)
+    assert held == pytest.approx(0.1046, abs=5e-4)
+    assert data["v(vdet)"].min() == pytest.approx(-held, abs=1e-3)

@@ -99,19 +99,88 @@ def test_square_law_fit_refuses_bad_points():
         model_fit.fit_square_law([0.1, 0.2], [1e-9, 4e-9])
 
 
-def test_load_fit():
-    current = np.concatenate([np.linspace(0, 1.5e-6, 101), np.linspace(2e-6, 60e-6, 30)])
-    step = np.array([model_fit.load_step(value, 6.4e-6, 0.9e-9, 0.035) for value in current])
-    conductance, limiter, voltage, worst = model_fit.fit_load(step, current)
-    assert conductance == pytest.approx(6.4e-6, rel=0.02)
-    assert voltage == pytest.approx(0.035, rel=0.03)
-    assert worst < 2e-3
-    assert model_fit.load_step(0.23e-6, conductance, limiter, voltage) == pytest.approx(0.23e-6 / 6.4e-6, rel=0.02)
+# the extracted detector's DC curve: the step (mV) at currents drawn from the drain (uA); model bench
+# sweeps of commit f3468ce (signoff sim model, extracted detector and amplifier)
+DETECTOR_UA = [0, 0.16, 0.32, 0.4, 0.48, 0.56, 0.64, 0.8, 1.0, 1.2, 1.6, 2.4, 3.2, 4, 5.6, 8, 12, 16, 24, 32, 40, 48,
+               56, 64, 72, 80]
+DETECTOR_MV = {
+    "tt": [0.00, 24.71, 49.34, 61.63, 73.89, 86.14, 94.06, 96.13, 96.95, 97.41, 97.98, 98.63, 99.04, 99.35, 99.79,
+           100.28, 100.86, 101.31, 102.03, 102.65, 103.21, 103.75, 104.28, 104.82, 105.39, 106.02],
+    "slow_cold": [0.00, 37.17, 74.21, 87.67, 88.84, 89.40, 89.83, 90.55, 91.37, 92.15, 93.67, 96.51, 99.14, 101.57,
+                  106.00, 111.83, 120.18, 127.42, 140.08, 151.27, 161.55, 171.21, 180.44, 189.36, 198.07, 206.69],
+    "fast_hot": [0.00, 15.08, 30.11, 37.61, 45.10, 52.58, 60.04, 74.90, 93.06, 103.37, 106.28, 108.01, 108.87, 109.44,
+                 110.23, 111.00, 111.87, 112.51, 113.47, 114.22, 114.87, 115.46, 116.01, 116.53, 117.03, 117.51],
+}
 
 
-def test_load_fit_refuses_a_falling_curve():
+def worst_step_error(step, current, load):
+    """Step error of the fitted law at each point, found independently of fit_load by a dense table."""
+    table = np.linspace(0, 2 * step.max(), 200001)
+    return np.max(np.abs(np.interp(current, model_fit.load_current(table, *load), table) - step))
+
+
+def test_load_law_and_its_inverse():
+    load = (6.5e-6, 0.1, 5e-3, 0.5)
+    step = np.linspace(0, 0.3, 6001)
+    current = model_fit.load_current(step, *load)
+    assert np.all(np.diff(current) > 0)
+    assert model_fit.load_current(0.05, *load) == pytest.approx(6.5e-6 * 0.05, rel=1e-6)  # R_L alone below the knee
+    assert model_fit.load_step(current, *load) == pytest.approx(step, abs=1e-9)
+    assert model_fit.load_slope(step[1:-1], *load) == pytest.approx(np.gradient(current, step)[1:-1], rel=2e-3)
+    assert model_fit.load_slope(0.25, *load) == pytest.approx(6.5e-6 + 5e-3 + 2 * 0.5 * 0.15, rel=1e-6)
+
+
+def test_load_fit_of_a_clamp():
+    """Linear (150 kOhm) to 100 mV, then 1 mV more for each uA, to 80 uA."""
+    knee = 0.1 / 150e3
+    current = np.concatenate([np.linspace(0, 1.6e-6, 101), np.linspace(2.4e-6, 80e-6, 98)])
+    step = np.where(current < knee, current * 150e3, 0.1 + (current - knee) * 1e3)
+    conductance, clamp, *rest, worst = model_fit.fit_load(step, current)
+    load = (conductance, clamp, *rest)
+    assert worst < 5e-3
+    assert worst_step_error(step, current, load) == pytest.approx(worst, abs=1e-4)
+    assert 1 / conductance == pytest.approx(150e3, rel=0.02)
+    assert clamp == pytest.approx(0.1, abs=5e-3)
+    for value in (0.3e-6, 2e-6, 8e-6, 26e-6, 80e-6):
+        assert model_fit.load_step(value, *load) == pytest.approx(np.interp(value, current, step), abs=5e-3)
+
+
+@pytest.mark.parametrize("corner", sorted(DETECTOR_MV))
+def test_load_fit_of_the_detector(corner):
+    current, step = np.array(DETECTOR_UA) * 1e-6, np.array(DETECTOR_MV[corner]) * 1e-3
+    *load, worst = model_fit.fit_load(step, current)
+    assert worst < 3e-3
+    assert worst_step_error(step, current, load) == pytest.approx(worst, abs=1e-4)
+    assert 85e-3 < load[1] < 110e-3  # the clamp voltage
+
+
+def test_load_fit_of_a_flat_top():
+    """A clamp that holds the step at 95 to 105 mV from 2 to 40 uA, dipping on its way up."""
+    current = np.concatenate([np.linspace(0, 1.6e-6, 101), np.linspace(2e-6, 40e-6, 96)])
+    flat = 0.095 + 0.01 * (current - 2e-6) / 38e-6 + 1.5e-3 * np.sin(current / 4e-6)
+    step = np.minimum(current * 60e3, flat)
+    assert np.any(np.diff(step) < 0)
+    *load, worst = model_fit.fit_load(step, current)
+    assert worst < 5e-3
+    assert worst_step_error(step, current, load) == pytest.approx(worst, abs=1e-4)
+
+
+def test_load_fit_fails_on_a_search_bound():
+    current = np.concatenate([np.linspace(0, 1.6e-6, 101), np.linspace(2.4e-6, 80e-6, 98)])
+    # a knee at 5 mV, below the lowest clamp voltage searched
+    knee = 5e-3 / 150e3
+    with pytest.raises(BenchError, match="end of its search"):
+        model_fit.fit_load(np.where(current < knee, current * 150e3, 5e-3 + (current - knee) * 1e3), current)
+    # no knee
+    with pytest.raises(BenchError, match="no clamp"):
+        model_fit.fit_load(current * 150e3, current)
+
+
+def test_load_fit_refuses_a_falling_current_and_a_negative_start():
     with pytest.raises(BenchError):
-        model_fit.fit_load([0, 0.1, 0.05, 0.2], [0, 1e-6, 2e-6, 3e-6])
+        model_fit.fit_load([0, 0.05, 0.1, 0.2], [0, 2e-6, 1e-6, 3e-6])
+    with pytest.raises(BenchError):
+        model_fit.fit_load([-0.01, 0.05, 0.1, 0.2], [0, 1e-6, 2e-6, 3e-6])
 
 
 def test_trip_points_of_a_hysteresis_loop():
