@@ -152,8 +152,8 @@ module isotol_analog #(
 
     // detector: C_D dv/dt = i - i_L(v), stepped by its exponential with the load linearised where
     // the step ends, found in three passes. The clamp's conductance is up to a thousand times G_L,
-    // so a step linearised where it starts would overshoot the knee (by 0.14 V from rest at 26 uA,
-    // 1.2 V at the record's 1 us step): the first pass from below stops at V_C.
+    // so a step linearised where it starts would overshoot the knee (from rest at 26 uA to 142 mV at
+    // a 100 ns step, 1.21 V at 1 us, where it settles at 102 mV): the first pass from below stops at V_C.
     if (CARRIER != amplitude) begin
       amplitude = CARRIER;
       current   = rectified(amplitude);

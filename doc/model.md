@@ -26,6 +26,20 @@ extracted from their layouts, the other blocks schematics), and reaches Icarus a
 SETTLE resets both plates of Cf (w = 0), precharges the comparator's reference to VAMP and parks COMP
 low. COMP's edges are placed where the overdrive crossed its threshold, interpolated within the step.
 
+The load law follows the detector's clamp amplifier: R_L up to the clamp voltage, then a knee of
+W = 1 mV into the clamp's conductance, which grows with its follower's square law. The fit searches
+V_C from 10 mV to the sweep's largest step, takes G_L, G_C and K_C (none negative) by least squares
+on the step errors that their current errors make, and chooses by the worst step error of the law
+inverted at every current of the sweep (model_load_error_mv, row model_load). It fails when V_C
+lands on an end of its search, or when the clamp draws less than half of the sweep's largest current;
+a step that levels off or dips once clamped is accepted. W is fixed, not fitted: a sharp knee would
+drive a fitted width to the end of its search, and 1 mV fits the detector's sweeps within 0.2-1.9 mV
+(tests/test_model_fit.py). Above V_C the clamp's conductance is up to a thousand times G_L, so the
+model steps the drain with the load linearised where the step ends (three passes, the first from
+below stopping at V_C). Linearised where it starts, as before, the first step from rest at 26 uA
+reached 142 mV at the 100 ns step and 1.21 V at the record's 1 us, where the drain settles at 102 mV
+(tt fit); with the three passes it reaches 102.6 mV.
+
 The feedback element is why the amplifier is not a linear high-pass. It is a leakage across Cf, and
 once VAMP is more than a few tens of mV above INN its pull saturates, so a burst's level hardly sags.
 A linear high-pass with the same small-signal corner put the model 1.65 dB under the transistors.
