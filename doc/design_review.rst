@@ -281,8 +281,12 @@ clamp's linearity at -40 dBm.
      - Low
      - A load law with a knee (R_L below the clamp level, a fitted steep conductance above it), and
        a fit that fails at a search bound.
-     - pytest case with a clamp-shaped curve (linear to 100 mV, then 1 mV per uA) fitted within
-       5 mV; model_load_error_mv as a project row at every corner.
+     - Fixed: i = G_L v + G_C u + K_C u^2, u = W ln(1 + exp((v - V_C)/W)), a fixed 1 mV knee; the
+       fit fails at an end of the clamp voltage's search and accepts a flat top. Row model_load
+       (model_load_error_mv at most 5 mV, model bench at every corner); tests/test_model_fit.py
+       cases for the clamp-shaped curve (1.9 mV), the detector's sweeps, a flat top and a bound.
+       signoff sim model at the three corners on commit e70b3f6: 0.26, 1.40 and 1.77 mV at tt,
+       slow_cold and fast_hot (extracted detector and amplifier).
    * - R4-5
      - No window probe follows a silence, though R3-6 names the window bench's probes. The bench's
        first COMP edge comes 160 us after release, 19-26 us after SETTLE's end (133.6-141.4 us),

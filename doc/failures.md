@@ -363,6 +363,15 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   ("Transient op failed, timestep too small"), as the whole macro's does in the chain benches. The
   run now powers the blocks up from zero with PD high (uic, a 0.5 us supply ramp), as the chain
   benches do. The tt figure did not move (transistors 135.8 mV, model_agreement 0.32 dB).
+- **The load law could not follow the clamp amplifier, and its fit ended at a search bound without a
+  flag (review R4-4).** The law G v + I (exp(v/V) - 1) had no knee: on the model bench's sweep of the
+  extracted detector its limiter voltage went to the 5 mV end of its search at tt and fast_hot, and
+  the worst step errors were 14.7, 34.1 and 15.8 mV at tt, slow_cold and fast_hot; a flat clamp
+  stopped the fit ("the step must rise with the current"). The law is now R_L below the clamp
+  voltage and the clamp's conductance with its follower's square law above it, joined over a fixed
+  1 mV knee; the fit fails at an end of its search and accepts a flat top. The model's drain step,
+  linearised where it started, overshot the new knee (to 142 mV for 102 mV at tt from rest at
+  26 uA): it is now linearised where it ends.
 
 ## Layout (envdet and bbamp)
 

@@ -33,8 +33,8 @@ on the step errors that their current errors make, and chooses by the worst step
 inverted at every current of the sweep (model_load_error_mv, row model_load). It fails when V_C
 lands on an end of its search, or when the clamp draws less than half of the sweep's largest current;
 a step that levels off or dips once clamped is accepted. W is fixed, not fitted: a sharp knee would
-drive a fitted width to the end of its search, and 1 mV fits the detector's sweeps within 0.2-1.9 mV
-(tests/test_model_fit.py). Above V_C the clamp's conductance is up to a thousand times G_L, so the
+drive a fitted width to the end of its search, and 1 mV fits the detector's sweeps within 0.26, 1.40
+and 1.77 mV at tt, slow_cold and fast_hot (model bench runs of commit e70b3f6, extracted detector). Above V_C the clamp's conductance is up to a thousand times G_L, so the
 model steps the drain with the load linearised where the step ends (three passes, the first from
 below stopping at V_C). Linearised where it starts, as before, the first step from rest at 26 uA
 reached 142 mV at the 100 ns step and 1.21 V at the record's 1 us, where the drain settles at 102 mV

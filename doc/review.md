@@ -36,6 +36,6 @@ run has not passed stays open in signoff/pending.
 | R4-1 | envdet clamp bench at the corner's -20 dBm current; amp recovery at that step; VAMP maximum in the -20 dBm reject runs | open: 145.8 mV at 27.8 uA at slow_cold, VAMP 1.085 V (review hand runs, extracted detector) |
 | R4-2 | four-block bench: -20 dBm interferer, 100 us silence, -40 dBm pattern, first COMP rise; wake run after an interferer at slow_cold | open: first rise at 2.35 periods at slow_cold (block run) |
 | R4-3 | parameter include names its detector netlist; logic bench checks it | parameters regenerated at tt from the current netlists (make model-parameters); the check is open |
-| R4-4 | pytest clamp-shaped curve; model_load_error_mv row | open: 14.7-34.1 mV |
+| R4-4 | tests/test_model_fit.py load-law cases (clamp-shaped curve, detector sweeps, flat top, search bound); row model_load | fixed: 0.26-1.77 mV at the three corners (signoff sim model on commit e70b3f6) |
 | R4-5 | window bench probe after 1 ms of silence | open |
 | R4-6 | chain benches print settled and DC-equivalent -40 dBm steps; row drive_match within 0.5 dB | fixed: -0.003 to +0.010 dB at the three corners (signoff sim wake on commit 3862896) |
