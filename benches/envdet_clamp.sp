@@ -1,4 +1,4 @@
-Isotol detector: limiter clamp against 2 and 8 uA of extra detector current
+Isotol detector: limiter clamp against 2, 8 and 28 uA of extra detector current
 .include ../build/xschem/envdet.spice
 
 * SUPPLY AND BIAS
@@ -24,6 +24,8 @@ RSOURCE rf_source rfin 1156
 xdut vdd_det 0 pd rfin vdet vrep ib_det envdet
 CINN vdet 0 2p
 CINP vrep 0 2p
+* the -20 dBm current, drawn from the drain as DC; off during the carrier runs
+IDRAIN xdut.d 0 dc 0
 
 .control
 option method=gear reltol=1e-4
@@ -112,5 +114,16 @@ if converged = 1
 else
   echo "clamp search: no current within 2% of its target after six runs"
 end
+
+* THE -20 DBM CURRENT
+* the 5.8 GHz run gives 27.8, 25.7 and 23.8 uA of rectified current at -20 dBm at slow_cold, tt
+* and fast_hot (rf_current in benches/rf_level.py); 28 uA is drawn from the drain as DC, since
+* at 5.8 GHz the rectified current has no ripple on the envelope's time scale, and a 2 MHz carrier
+* that strong would pass the 5 V bound above; the rest point gives the detector's own supply current
+dc idrain 0 28u 28u
+let diff = v(vrep) - v(vdet)
+let clamp_28ua_mv = (diff[1] - diff[0])*1e3
+let supply_rest_ua = abs(i(vmeter)[0])*1e6
+print clamp_28ua_mv supply_rest_ua
 .endc
 .end

@@ -427,17 +427,30 @@ def side_tab(d, edge, y, x_to, net, direction):
 # ENVDET
 def envdet(d):
     P, N = -1, +1
-    order = ["VDD", "PD", "CM", "VDDS", "CLAMP", "VDET", "VREP", "D", "DR", "RFIN", "IB", "CS", "VSS"]
+    order = ["VDD", "PD", "CM", "VDDS", "CLAMP", "CZ", "VDET", "VREP", "D", "DR", "RFIN", "IB", "CS", "VSS"]
     yp = 2.0
     yn = -(len(order) - 1) * TRACK_PITCH - 2.0
 
-    # PMOS ROW: load switch and clamp mirror in the VDD well
+    # PMOS ROW: the load switch in a VDD well at the left; the clamp mirror, the clamp and its dummy in
+    # a second VDD well straight above the clamp amplifier's pair, where the pole capacitors leave room:
+    # the mirror's diode CM starves while the clamp conducts, so its wire is kept short
     tap(d, "ntap1", 0.0, yp, P, "VDD")
     Mos(d, "pmos", 4, 0.5, 3.6, yp, P).connect("VDD", "PD", "VDDS")          # Msw
-    Mos(d, "pmos", 0.5, 1, 6.5, yp, P).connect("VDDS", "CM", "CM")           # Mcm
-    Mos(d, "pmos", 0.5, 1, 9.2, yp, P).connect("VDDS", "CM", "CLAMP")        # Mco
-    tap(d, "ntap1", 12.0, yp, P, "VDD")
-    well(d, -0.5, 14.5, yp, P, 5.0)
+    tap(d, "ntap1", 6.6, yp, P, "VDD")
+    well(d, -0.5, 9.1, yp, P, 5.0)
+    tap(d, "ntap1", 65.0, yp, P, "VDD")
+    # the mirror gates drop onto Mca's drain drops at the CM track, via on via
+    # the mirror's gate exits sit exactly over Mca's drain exits, so that their Via2s coincide on CM
+    Mos(d, "pmos", 0.5, 1, 67.95, yp, P).connect("VDDS", "CM", "CM")         # Mcm
+    Mos(d, "pmos", 0.5, 1, 70.71, yp, P).connect("VDDS", "CM", "CLAMP")      # Mco
+    for x in [84.0, 86.5, 89.0, 91.5]:
+        Mos(d, "pmos", 2, 0.2, x, yp, P).connect("VDDS", "CLAMP", "D")       # Mcl, four fingers
+    for x in [94.0, 96.5, 99.0, 101.5]:
+        Mos(d, "pmos", 2, 0.2, x, yp, P).connect("VDDS", "VDDS", "DR")       # Mclr
+    tap(d, "ntap1", 103.9, yp, P, "VDD")
+    well(d, 64.5, 106.4, yp, P, 5.0)
+    # lead capacitor Cz, top plate on CLAMP, beside Cvg
+    cap_down(d, 55.0, yp + 8.0, 6.0, "CLAMP", 56.5, "CZ", 59.5)               # Cz
 
     # POLE CAPACITORS: 20 um units, bottom plates on VDD; rows of top plates D DR DR D above a row
     # VDET VREP VREP VDET whose plates leave downwards
@@ -535,13 +548,10 @@ def envdet(d):
     Mos(d, "nmos", 0.3, 0.13, 52.6, yn, N).connect("VSS", "PD", "IB")        # Mpd
     Mos(d, "nmos", 0.5, 0.25, 55.6, yn, N).connect("VSS", "IB", "CS")        # Mct
     tap(d, "ptap1", 58.0, yn, N, "VSS")
-    Mos(d, "nmos", 0.5, 1, 61.2, yn, N).connect("CS", "DR", "CM")            # Mcb
-    Mos(d, "nmos", 10, 1, 64.5, yn, N, ng=20).connect("CS", "D", "CLAMP")    # Mca
+    Mos(d, "nmos", 0.5, 1, 61.2, yn, N).connect("CS", "DR", "CLAMP")         # Mcb
+    Mos(d, "nmos", 6, 1, 64.5, yn, N, ng=12).connect("CS", "D", "CM")        # Mca
     tap(d, "ptap1", 93.5, yn, N, "VSS")
-    for x in [97.9, 100.4, 102.9, 105.4]:
-        Mos(d, "nmos", 5, 0.2, x, yn, N).connect("D", "CLAMP", "VDDS")       # Mcl, four fingers
-    for x in [107.9, 110.4, 112.9, 115.4]:
-        Mos(d, "nmos", 5, 0.2, x, yn, N).connect("DR", "VSS", "VDDS")        # Mclr
+    resistor(d, 17, 13, 104.6, yn, N, ["CZ", "D"])                             # Rz, 14 bars in one PCell
     tap(d, "ptap1", 117.6, yn, N, "VSS")
 
     # LOADS: 17 um rhigh bars in series, RL A and RLr B as A B B A twice, R2 C and R2r D as C D D C

@@ -49,6 +49,11 @@ N 760 160 760 200 {}
 N 760 160 900 160 {}
 N 760 230 780 230 {}
 N 760 260 760 360 {}
+N 760 360 760 410 {}
+N 640 410 760 410 {}
+N 640 230 720 230 {}
+N 640 230 640 260 {}
+N 640 320 640 350 {}
 N 760 360 900 360 {}
 N 780 230 780 280 {}
 N 900 160 900 200 {}
@@ -149,9 +154,12 @@ C {sg13g2_pr/rhigh.sym} 400 700 2 0 {name=Rgb w=0.5e-6 l=17e-6 model=rhigh body=
 C {lab_wire.sym} 640 620 0 0 {name=l3 lab=GD}
 C {sg13g2_pr/cap_cmim.sym} 560 560 0 0 {name=Cc w=8u l=8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 660 160 0 0 {name=l4 lab=VDDS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 230 0 0 {name=Mcl w=20u l=0.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 230 0 0 {name=Mcl w=8u l=0.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 230 0 0 {name=l5 lab=CLAMP}
-C {lab_pin.sym} 780 280 3 0 {name=l6 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 640 290 0 0 {name=Cz w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/rhigh.sym} 640 380 0 0 {name=Rz w=0.5e-6 l=17e-6 model=rhigh body=VSS spiceprefix=X b=13 m=1}
+C {lab_wire.sym} 640 340 0 0 {name=l24 lab=CZ}
+C {lab_pin.sym} 780 280 3 0 {name=l6 lab=VDD}
 C {sg13g2_pr/rhigh.sym} 900 230 0 0 {name=RL w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 880 620 0 0 {name=Mdet w=7u l=0.25u ng=14 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_wire.sym} 900 410 0 0 {name=l7 lab=D}
@@ -161,9 +169,9 @@ C {sg13g2_pr/rhigh.sym} 1260 700 0 0 {name=R2 w=0.5e-6 l=136e-6 model=rhigh body
 C {sg13g2_pr/cap_cmim.sym} 1460 840 0 0 {name=CV w=20u l=20u model=cap_cmim spiceprefix=X m=2}
 C {lab_pin.sym} 1460 870 3 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1660 160 0 0 {name=l10 lab=VDDS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 230 0 0 {name=Mclr w=20u l=0.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 230 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 1780 280 3 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 230 0 0 {name=Mclr w=8u l=0.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 230 0 0 {name=l11 lab=VDDS}
+C {lab_pin.sym} 1780 280 3 0 {name=l12 lab=VDD}
 C {sg13g2_pr/rhigh.sym} 1900 230 0 0 {name=RLr w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1880 620 0 0 {name=Mrep w=7u l=0.25u ng=14 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_wire.sym} 1900 410 0 0 {name=l13 lab=DR}
@@ -176,10 +184,10 @@ C {lab_pin.sym} 1860 620 0 0 {name=l16 lab=IB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 400 0 1 {name=Mco w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 400 0 0 {name=Mcm w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2800 240 1 0 {name=l17 lab=VDDS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 800 0 1 {name=Mca w=10u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2760 800 0 1 {name=l18 lab=D}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 800 0 0 {name=Mcb w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2840 800 0 0 {name=l19 lab=DR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 800 0 1 {name=Mcb w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2760 800 0 1 {name=l18 lab=DR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 800 0 0 {name=Mca w=6u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2840 800 0 0 {name=l19 lab=D}
 C {lab_wire.sym} 2880 650 0 0 {name=l20 lab=CM}
 C {lab_pin.sym} 2620 650 0 0 {name=l21 lab=CLAMP}
 C {lab_wire.sym} 2760 860 0 0 {name=l22 lab=CS}
@@ -195,9 +203,13 @@ T {4 pF: holds VG against} 370 900 0 0 0.2 0.2 {}
 T {the 2 MHz test carrier too} 370 920 0 0 0.2 0.2 {}
 T {50 kOhm gate bias: noise budget} -40 560 0 0 0.2 0.2 {}
 T {0.1 pF DC block, 6x the gate} 600 450 0 0 0.2 0.2 {}
-T {limiter follower, driven} 560 320 0 0 0.2 0.2 {}
-T {by the clamp amplifier} 560 340 0 0 0.2 0.2 {}
-T {limiter dummy: same} 1560 320 0 0 0.2 0.2 {}
+T {PMOS clamp, pulled down by the clamp amplifier:} 780 40 0 0 0.2 0.2 {}
+T {8u/0.2u carries 28 uA at 0.65 V VSG (ss, -20 C),} 780 60 0 0 0.2 0.2 {}
+T {so no headroom above VDDS is needed} 780 80 0 0 0.2 0.2 {}
+T {54 fF + 0.8 MOhm lead: over 30 deg of} 300 240 0 0 0.2 0.2 {}
+T {loop margin at 1-40 uA; the R on the} 300 260 0 0 0.2 0.2 {}
+T {D side keeps its own capacitance off CLAMP} 300 280 0 0 0.2 0.2 {}
+T {clamp dummy: same} 1560 320 0 0 0.2 0.2 {}
 T {junction on DR, gate off} 1560 340 0 0 0.2 0.2 {}
 T {200 kOhm load: 0.4 V drop, PTAT with IREF} 1000 140 0 0 0.2 0.2 {}
 T {replica load} 2000 140 0 0 0.2 0.2 {}
@@ -213,10 +225,12 @@ T {replica} 2400 960 0 0 0.2 0.2 {}
 T {2 uA subthreshold} 700 1000 0 0 0.2 0.2 {}
 T {square-law detector} 700 1020 0 0 0.2 0.2 {}
 T {replica of Mdet, no RF} 1700 1000 0 0 0.2 0.2 {}
-T {pull-up, 1:1} 2600 520 0 0 0.2 0.2 {}
+T {pull-up, 1:1;} 2560 500 0 0 0.2 0.2 {}
+T {CLAMP high at rest} 2560 520 0 0 0.2 0.2 {}
 T {mirror diode} 2920 460 0 0 0.2 0.2 {}
-T {20 units: trip at ln(20) nUT} 2540 1040 0 0 0.2 0.2 {}
-T {one unit} 2930 880 0 0 0.2 0.2 {}
+T {one unit} 2600 1040 0 0 0.2 0.2 {}
+T {12 units: trip at ln(12) nUT,} 2930 860 0 0 0.2 0.2 {}
+T {about 65-100 mV over corners} 2930 880 0 0 0.2 0.2 {}
 T {tail, a copy of the bias diode} 2840 1000 0 0 0.2 0.2 {}
 T {PSEUDO-DIFFERENTIAL ENVELOPE DETECTOR} -200 -160 0 0 0.4 0.4 {}
 T {VDET - VREP carries only the rectified envelope} -200 -110 0 0 0.2 0.2 {}
@@ -224,4 +238,4 @@ T {BIAS AND GATE} -200 400 0 0 0.3 0.3 {}
 T {DETECTOR} 700 -60 0 0 0.3 0.3 {}
 T {REPLICA} 1700 -60 0 0 0.3 0.3 {}
 T {CLAMP AMPLIFIER} 2600 -60 0 0 0.3 0.3 {}
-T {pulls CLAMP up once D is about 3 nUT below DR} 2600 -30 0 0 0.2 0.2 {}
+T {pulls CLAMP down once D is about 2.5 nUT below DR} 2600 -30 0 0 0.2 0.2 {}
