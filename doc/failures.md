@@ -37,6 +37,29 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   current (about 230 nA) against the slope at 56 nA reads -3.0, +1.0 and +5.1% at tt, slow_cold and
   fast_hot after, -1.6, +0.2 and +8.1% before: the clamp cuts nothing that the search's 2% noise can
   show, and the 5% at fast_hot is the load's own compression.
+- **The clamp ran out of headroom at slow_cold at the real -20 dBm current (review R4-1).** The NMOS
+  follower from VDDS to D could pull D up no higher than its gate, which the clamp amplifier's mirror on
+  VDDS drove at most to VDDS: at 28 uA it needed about 0.5 V of VGS above a source near 0.6 V (body
+  effect, ss, -20 C), so VREP - VDET reached 148 mV and VAMP the rail. The clamp is now an 8/0.2 um
+  PMOS from VDDS to D whose gate the amplifier pulls down (it can swing down to the tail, 0.65 V of
+  VSG at 28 uA at slow_cold), so its drive no longer depends on headroom above VDDS. The amplifier's
+  mirror diode moved to the wide side of the pair, which is now 12 units on D against one on DR (trip
+  at nUT ln 12: 68-98 mV at 2 uA from slow_cold to fast_hot, where ln 20 put fast_hot at 114 mV), so CLAMP
+  sits at VDDS at rest and falls once D is that far below DR. A common-source clamp into D's 10 pF
+  left 7-15 degrees of loop margin; a 54 fF capacitor in series with 0.8 MOhm of rhigh from CLAMP to
+  D (the resistor on D's side, so that its own capacitance stays off CLAMP) gives it back without
+  slowing the turn-on as a plain Miller capacitor did (0.3 pF let VDET reach 278 mV at slow_cold
+  for a 28 uA step with 0.1 us edges, schematic), and the mirror sits over the pair, since its diode CM starves while the clamp conducts
+  and a long CM wire took 15-20 degrees. VREP - VDET with 28 uA drawn from the drain, before (the
+  schematic of commit f3468ce, DC sweep with IB at the corner's reference current) and after
+  (extracted, `signoff run signoff/envdet.toml`): 102.4 and 86.8 mV at tt, 147.7 and 73.4 mV at
+  slow_cold, 114.0 and 105.2 mV at fast_hot. The step at 0.2 uA is unchanged (30.9, 46.5 and 18.8 mV
+  extracted, 30.8, 46.4 and 18.8 mV before), and the detector's supply current at rest is 4.648 uA at
+  tt (4.646 uA before, schematic). Loop margin on the extracted netlist (loop broken at Mca's gate, DC
+  current drawn at D, 1 to 40 uA): at least 32 degrees at the three corners; for comparison the old
+  follower's was 19-32 degrees on its schematic. A 28 uA step drawn from the drain with 1 us edges
+  peaks at 102 mV on VDET at slow_cold (settled 73 mV; the follower gave 153 mV, settled 148 mV), with
+  0.3 us edges at 127 mV. These loop and step figures come from hand decks outside the benches.
 - **The clamp bench's first search read the supply current with the wrong sign** and drove the
   carrier to 10 V, where ngspice stopped ("timestep too small"); then it kept its results in vectors
   that the next run destroyed. The sign is right, the ceiling is 5 V and the results are stored before
