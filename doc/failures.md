@@ -60,6 +60,8 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   follower's was 19-32 degrees on its schematic. A 28 uA step drawn from the drain with 1 us edges
   peaks at 102 mV on VDET at slow_cold (settled 73 mV; the follower gave 153 mV, settled 148 mV), with
   0.3 us edges at 127 mV. These loop and step figures come from hand decks outside the benches.
+  The detector's supply current with PD high stays 0.015, 0.0001 and 1.30 nA at tt, slow_cold and
+  fast_hot (extracted, `signoff sim signoff/envdet.toml pd`).
 - **The clamp bench's first search read the supply current with the wrong sign** and drove the
   carrier to 10 V, where ngspice stopped ("timestep too small"); then it kept its results in vectors
   that the next run destroyed. The sign is right, the ceiling is 5 V and the results are stored before
