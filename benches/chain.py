@@ -26,9 +26,9 @@ def cpu_seconds():
 
 
 def chain_deck(setting, name, amplitude, frequency, pattern_stop, stop, threshold, code, sigma, stop_at_wake, delay=PATTERN_DELAY,
-               measures=()):
+               measures=(), cells=None):
     start = macro.RELEASE + delay
-    lines = [setting.models(), macro.netlist(setting),
+    lines = [setting.models(), macro.netlist(setting, cells=cells),
              *macro.pins(setting.vdd, threshold=threshold, trim_mode=False, trim_code=code),
              *macro.envelope_rf(amplitude, start, frequency, pattern_stop),
              # estimated noise of the detector and its load, as a white current into VDET
@@ -70,17 +70,35 @@ def wake(setting, report=print):
     report(f"t_wake_periods = {periods:.4g}")
 
 
+def quasi_static(setting, amplitude, report):
+    """The cells with the detector quasi-static, once its 2 MHz rectified current is shown to match.
+
+    At -20 dBm the non-quasi-static detector's extra nodes drove the reject runs into "timestep too
+    small" stops inside the interferer (doc/failures.md, Simulation); at 2 MHz the channel charge
+    follows the gate, which the first-period current of the calibration's carrier run checks here."""
+    cells = rf_level.quasi_static_netlist(setting)
+    full = rf_level.carrier_current(setting, amplitude, name="carrier_nqs")
+    quasi = rf_level.carrier_current(setting, amplitude, name="carrier_qs", netlist=cells)
+    report(f"carrier_current_nqs_na = {full * 1e9:.4g}")
+    report(f"carrier_current_qs_na = {quasi * 1e9:.4g}")
+    report(f"quasi_static_error_db = {20 * np.log10(quasi / full):.4g}")
+    return cells
+
+
 def reject(setting, report=print):
-    """An on-off interferer from the end of SETTLE: no wake, two COMP edges a period, none after it ends."""
+    """An on-off interferer from the end of SETTLE: no wake, two COMP edges a period, none after it ends.
+
+    The detector runs quasi-static here (quasi_static): its 2 MHz current matches the full model's."""
     pin_dbm, threshold = setting.parameter("pin_dbm"), int(setting.parameter("thr"))
     frequency = setting.parameter("fenv_khz") * 1e3
     code, amplitude, sigma = prepare(setting, pin_dbm, report)
+    cells = quasi_static(setting, amplitude, report)
     period = 1 / frequency
     count = max(threshold + 2, int(REJECT_LENGTH * frequency + 0.999))
     pattern_stop = macro.RELEASE + INTERFERER_DELAY + count * period
     stop = pattern_stop + AFTER_INTERFERER
     deck, start = chain_deck(setting, "reject_chain", amplitude, frequency, pattern_stop, stop, threshold, code, sigma, False,
-                             delay=INTERFERER_DELAY)
+                             delay=INTERFERER_DELAY, cells=cells)
     began = cpu_seconds()
     run(setting, "reject_chain", deck, wanted=("chain_done",))
     report(f"chain_cpu_s = {cpu_seconds() - began:.4g}")

@@ -50,13 +50,14 @@ def libvvp():
     return library
 
 
-def netlist(setting, view=None):
-    """The macro: the bench's cells as signoff gives them, the kit's standard cells and the levels above.
+def netlist(setting, view=None, cells=None):
+    """The macro: the bench's cells as signoff gives them (or cells, a copy of them), the kit's standard
+    cells and the levels above.
 
     With the logic co-simulated, the bridges sit at half the supply: a band between two thresholds
     gives X, and an X on a clock pin is a false edge."""
     view = view or logic_view(setting)
-    lines = [f'.include "{setting.netlist}"', f'.include "{STDCELLS}"']
+    lines = [f'.include "{cells or setting.netlist}"', f'.include "{STDCELLS}"']
     if view == "transistors":
         return "\n".join(lines + [f'.include "{setting.root}/spice/isotol.spice"'])
     logic = setting.root / COSIM_LOGIC

@@ -118,7 +118,7 @@ def rf_current(setting, pin_dbm, netlist=None, name="rf", lengths=(130, 260, 520
     return abs(late), settled
 
 
-def carrier_current(setting, amplitude, name="carrier"):
+def carrier_current(setting, amplitude, name="carrier", netlist=None):
     """Rectified detector current for a 2 MHz carrier of the given amplitude through the match's output impedance.
 
     The current is averaged over the carrier's first period, with the drain still held by its
@@ -129,9 +129,22 @@ def carrier_current(setting, amplitude, name="carrier"):
     windows = [("rest", 50e-9, start), ("driven", start, start + period)]
     source = [f"vsource source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER_HZ:g} {start:g})",
               f"rsource source match_1 {resistance:.6g}", f"lsource match_1 rfin {inductance:.6g}"]
-    deck = _detector_deck(setting, setting.netlist, source, start + period, windows, "1n")
+    deck = _detector_deck(setting, netlist or setting.netlist, source, start + period, windows, "1n")
     found = run(setting, name, deck, wanted=("rest", "driven"), operating_point=True)
     return abs(found["driven"] - found["rest"])
+
+
+def quasi_static_netlist(setting, name="cells_quasi_static.spice"):
+    """The bench's cells with the RF devices' non-quasi-static mode off (rfmode=0), in the run's folder.
+
+    The detector's and replica's RF transistors carry rfmode=1 for the 5.8 GHz calibration; at the
+    chain's 2 MHz carrier their channel charge follows the gate, and the extra nodes only cost steps."""
+    text = setting.netlist.read_text()
+    if "rfmode=1" not in text:
+        raise BenchError(f"{setting.netlist}: no device with rfmode=1 to run quasi-static")
+    path = setting.folder / name
+    path.write_text(text.replace("rfmode=1", "rfmode=0"))
+    return path
 
 
 def settled_level(amplitudes, steps, target):
@@ -205,9 +218,7 @@ def calibrate(setting, pin_dbm, report=print, compare_quasi_static=False):
     if not settled:
         raise BenchError(f"rf at {setting.corner}: the 5.8 GHz current did not settle within 1% over its last two averages")
     if compare_quasi_static:
-        quasi = setting.folder / "cells_quasi_static.spice"
-        quasi.write_text(setting.netlist.read_text().replace("rfmode=1", "rfmode=0"))
-        quasi_static, _ = rf_current(setting, pin_dbm, netlist=quasi, name="rf_quasi_static")
+        quasi_static, _ = rf_current(setting, pin_dbm, netlist=quasi_static_netlist(setting), name="rf_quasi_static")
         report(f"rf_current_quasi_static_na = {quasi_static * 1e9:.4g}")
     count = 0
 
