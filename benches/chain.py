@@ -114,6 +114,10 @@ def reject(setting, report=print):
     # the last burst ends half a period before the interferer does, and COMP falls with it
     after = edges_per_period(time, data["v(xchip.comp)"], level, pattern_stop, 0.99 * AFTER_INTERFERER, 1)[1]
     report(f"comp_edges_after = {after}")
+    # review R4-1: the clamp is to keep VAMP off its rail through the interferer
+    peak = float(np.max(data["v(xchip.xcore.vamp)"][time >= start]))
+    report(f"vamp_peak_v = {peak:.4g}")
+    report(f"vamp_headroom_v = {setting.vdd - peak:.4g}")
     report(f"wakes = {int(woke)}")
 
 

@@ -19,7 +19,10 @@ PATTERN_PERIODS = 5
 MEASURED_PERIODS = 3  # the last ones, after the first burst's step has passed the high-pass
 SETTLE_END = macro.RELEASE + 34 / macro.CLOCK_HZ  # reset synchroniser and 32 clocks
 LAW_OFFSETS_DB = (-12, -9, -6, -3, 0, 3)  # detector law points around the -40 dBm carrier, below the clamp
-LOAD_LIMIT = 80e-6  # top of the load's DC sweep, past the detector's current at -16 dBm
+# top of the load's DC sweep: the strongest level of the specification is -20 dBm, whose current is
+# largest at slow_cold (27.8 uA); above about 40 uA there the PMOS clamp runs out of gate drive (the
+# step climbs from 77 mV at 40 uA to 163 mV at 80 uA), which the load law does not describe
+LOAD_LIMIT = 40e-6
 MODEL_STEP = 100e-9  # s, the model's step in the envelope comparison
 STDCELL_VERILOG = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 SOURCES = ("model/isotol_model.sv", "rtl/isotol_logic.sv")

@@ -115,7 +115,7 @@ def fit_square_law(amplitude, current, weight=None):
 #
 # The drain's load draws i = G_L v + G_C u + K_C u^2 at a step v, with u = W ln(1 + exp((v - V_C)/W))
 # the step's overdrive over the clamp voltage V_C: R_L = 1/G_L below V_C, the clamp's conductance
-# G_C (and the square law K_C of its follower) above it, the two joined over a knee of width W.
+# G_C (and the square law K_C of the clamp device) above it, the two joined over a knee of width W.
 
 CLAMP_WIDTH = 1e-3  # V, W: fixed; fits the detector's sweeps within 0.3-1.8 mV and is smooth for the model's step
 CLAMP_LOWEST = 10e-3  # V, the lowest clamp voltage searched; the highest is the sweep's largest step

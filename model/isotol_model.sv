@@ -10,7 +10,7 @@ module isotol_analog #(
   parameter real CLAMP_VOLTAGE,            // V, V_C: the step where the clamp takes over
   parameter real CLAMP_WIDTH,              // V, W: the knee's width
   parameter real CLAMP_CONDUCTANCE,        // S, G_C: the clamp's conductance above V_C
-  parameter real CLAMP_SQUARE,             // A/V^2, K_C: its follower's square law
+  parameter real CLAMP_SQUARE,             // A/V^2, K_C: the clamp device's square law
   parameter real DRAIN_CAPACITANCE,        // F, C_D and what the drain sees
   parameter real OUTPUT_TAU,               // s, R2 with C_V and the amplifier's input
   parameter real DETECTOR_NOISE,           // A/rtHz, white, into the drain

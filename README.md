@@ -19,7 +19,7 @@ window edge is a fixed multiple of R*C, independent of mobility and supply.
 | block | file | what it is |
 |---|---|---|
 | bias | xschem/bias.sch | weak-inversion beta multiplier, 100 nA at tt, continuous start-up, BIAS_OK with brown-out detection |
-| envdet | xschem/envdet.sch, layout/draw.py | subthreshold common-source square-law detector with a matched replica, two poles, a clamp amplifier on the limiter, a PD switch on its loads; drawn |
+| envdet | xschem/envdet.sch, layout/draw.py | subthreshold common-source square-law detector with a matched replica, two poles, a PMOS clamp from VDDS that a 12:1 clamp amplifier pulls down, a PD switch on its loads; drawn |
 | bbamp | xschem/bbamp.sch, layout/draw.py | capacitive-feedback two-stage Miller amplifier, gain 5, fast settle; drawn |
 | comp | xschem/comp.sch | continuous-time comparator with hysteresis against VAMP low-passed (200 us), four-stage output buffer |
 | delay_cell | xschem/delay_cell.sch | ramp on cap_cmim from IREF/10 against IREF through rhigh, 5-bit trim of the threshold |
@@ -88,7 +88,8 @@ gives min, typical and max over the corners and the curves.
 | logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus), run A |
 | logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow, run A |
 | logic_routing (violations) | 0 | 0 | - | - | flow, run A |
-| clamp_overload (mV, signoff/envdet.toml) | <= 150 | 84.8 | 110.5 | 41.4 | envdet clamp (extracted) |
+| clamp_overload (mV, signoff/envdet.toml, 8 uA over the 2 MHz carrier) | <= 150 | 49.2 | 49.7 | 8.3 | envdet clamp (extracted), signoff run of 0edf53b |
+| clamp_20dbm (mV, signoff/envdet.toml, 28 uA drawn as DC, project) | <= 115 | 86.8 | 73.4 | 105.2 | envdet clamp (extracted), signoff run of 0edf53b |
 | amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.08 | 13.99 | 14.21 | bbamp gain (extracted), 6de6384 |
 
 Settle and wake with the logic on transistors (`make chain-transistors`, commit 9462fbd, before the

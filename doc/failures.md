@@ -166,19 +166,14 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   8 ns because one step of the 160 us transient spanned the edge; the edges have a short run of their
   own with the step bounded.
 
-- **The clamp of review R4-1 and the comparator's reference window of R4-2 were built but not
-  taken into the release: the model bench fails with each.** The detector's new clamp (a 40 um
-  follower whose gate a mirror on VDD pulls up, a 10:1 pair; commit d822b36, signoff/envdet.toml
-  SIGNOFF PASS, 93.5-103.3 mV at the corner's -20 dBm current at tt and slow_cold) holds the drain
-  step flat from 2 to 40 uA, and the model bench's load fit then stops with "fit_load: the step must
-  rise with the current" (review R4-4: the model's load law has no clamp knee). The comparator whose
-  pair sees its reference through a window of fractions of VDD (commit 283895e: reject rows quiet
-  and quiet_after met at the three corners, recovery first rise 0.11-0.24 periods) puts the model
-  bench's operating point of the blocks at VAMP = 0.59 V instead of 0.447 V, and the operating point
-  then fails ("fell back to a transient one"). Both runs: signoff sim model at tt on each commit
-  (extracted detector and amplifier, the rest from schematics); the reject rows of commit 283895e
-  come from signoff sim reject there, with the logic co-simulated.
-  The release keeps the earlier clamp and comparator (signoff/pending, design_review).
+- **A first clamp for review R4-1 and a first reference window for R4-2 were built in the previous
+  session and not taken in: the model bench failed with each.** The clamp (a 40 um follower whose
+  gate a mirror on VDD pulled up) held the drain step flat from 2 to 40 uA, and the model's load fit
+  then stopped ("the step must rise with the current", review R4-4). The window (the comparator's
+  pair seeing its reference through fractions of VDD) put the model bench's operating point at VAMP =
+  0.59 V instead of 0.447 V, and the operating point fell back to a transient one. Their branches were
+  not kept in this repository. R4-4's load law with a clamp knee and the PMOS clamp above (R4-1) are
+  now in; the reference window is still open (signoff/pending, design_review).
 
 ## Logic
 

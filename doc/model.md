@@ -13,7 +13,7 @@ extracted from their layouts, the other blocks schematics), and reaches Icarus a
 | block | model | parameters and the run that gives them |
 |---|---|---|
 | detector | i = K a^2 (1 + (a/a_k)^2)^((s-2)/2), a the 2 MHz carrier amplitude | a staircase of six settled carrier levels, -6 to +24 dB around the -40 dBm carrier, each drain step read back through the load curve |
-| drain node | C_D dv/dt = i - G_L v - G_C u - K_C u^2, u = W ln(1 + exp((v - V_C)/W)) | DC sweep of 0 to 80 uA drawn from the drain: R_L = 1/G_L below the clamp voltage V_C, the clamp's conductance G_C and its follower's square law K_C above it, a knee of W = 1 mV (fixed); C_D from the slower of two poles fitted to the drain-to-VDET transimpedance |
+| drain node | C_D dv/dt = i - G_L v - G_C u - K_C u^2, u = W ln(1 + exp((v - V_C)/W)) | DC sweep of 0 to 40 uA drawn from the drain: R_L = 1/G_L below the clamp voltage V_C, the clamp's conductance G_C and its device's square law K_C above it, a knee of W = 1 mV (fixed); C_D from the slower of two poles fitted to the drain-to-VDET transimpedance |
 | VDET | tau_2 dVDET/dt = v - VDET | the faster pole of the same fit |
 | amplifier | Cf dw/dt = -Cin du/dt - i_f(w), VAMP = VREST + w within its limits | gain Cin/Cf and the band from the amplifier's AC response at 14 kHz and its -3 dB corners |
 | feedback element | i_f(w) = (V_F Cf / tau) (1 - exp(-w/V_F)) | tau from the high-pass corner, V_F from the fall of a 0.2 V step at VAMP |
@@ -27,7 +27,7 @@ SETTLE resets both plates of Cf (w = 0), precharges the comparator's reference t
 low. COMP's edges are placed where the overdrive crossed its threshold, interpolated within the step.
 
 The load law follows the detector's clamp amplifier: R_L up to the clamp voltage, then a knee of
-W = 1 mV into the clamp's conductance, which grows with its follower's square law. The fit searches
+W = 1 mV into the clamp's conductance, which grows with the clamp device's square law. The fit searches
 V_C from 10 mV to the sweep's largest step, takes G_L, G_C and K_C (none negative) by least squares
 on the step errors that their current errors make, and chooses by the worst step error of the law
 inverted at every current of the sweep (model_load_error_mv, row model_load). It fails when V_C
