@@ -238,6 +238,10 @@ clamp's linearity at -40 dBm.
      - envdet clamp bench at the corner's -20 dBm current (its own rf_current run) with
        clamp_overload there at every corner; the amp bench's recovery with the step that the clamp
        gives at the corner; VAMP's maximum in the -20 dBm reject runs printed as a row.
+       Acted on at the detector: a PMOS clamp that the amplifier pulls down, row clamp_20dbm (86.8,
+       73.4 and 105.2 mV at 28 uA; signoff run of signoff/envdet.toml, commit 0edf53b). Row
+       vamp_headroom (signoff sim reject, commit d3764a0): VAMP still reaches the rail at slow_cold,
+       as its mean climbs through the interferer (R4-2); open.
    * - R4-2
      - After a -20 dBm interferer the comparator's reference sits far above VAMP, and the next
        -40 dBm pattern loses its first bursts at slow_cold. Transient of the bias, the extracted

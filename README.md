@@ -37,39 +37,47 @@ are edited in xschem.
 
 ## Results
 
-Figures of this release (2026-12-21). The detector and the amplifier are simulated from their
+Figures of this release (2026-12-22). The detector and the amplifier are simulated from their
 extracted layouts, the rest from schematics; the chain rows have the logic
-co-simulated (d_cosim), the power-down, power-on and listening-current rows the routed logic on transistors. Most rows
+co-simulated (d_cosim), the power-down, power-on and listening-current rows the routed logic on transistors. Some rows
 come from the sign-off run (`bash .ci/run`, clean clone, empty HOME) of commit a3aa760, stopped
 by hand after its spec check (run A). Rows whose blocks or benches changed after it were rerun
 with `signoff sim` on later commits, named in the last column: the amplifier rows on commit
-6de6384 (shorter gate replicas of the DC feedback), the model rows on branch modelc (50e956a), the
-power-on deck on 5c3983a, the reject runs on 5c3983a, the wake runs on 3862896 (carrier matched on
-the settled drain step), the listening current (`signoff sim signoff/isotol.toml iq --corner tt`,
-the core from schematics and extractions with the logic co-simulated, the routed logic on
-transistors in a second run) on da9e386. envdet and bbamp alone come from
-`signoff run` on their own configurations (SIGNOFF PASS: zero DRC errors, LVS match). Rows not met,
-and parts not built, are on signoff/pending with their reasons. The datasheet (doc/datasheet.md)
-gives min, typical and max over the corners and the curves.
+6de6384 (shorter gate replicas of the DC feedback), the power-on deck on 5c3983a, the wake runs on
+3862896 (carrier matched on the settled drain step), the listening current (`signoff sim
+signoff/isotol.toml iq --corner tt`, the core from schematics and extractions with the logic
+co-simulated, the routed logic on transistors in a second run) on da9e386; after the detector's
+PMOS clamp (review R4-1), the reject runs on d3764a0 (the detector quasi-static in them) and the
+settle, window and model runs on c2b3ced. The wake runs of 3862896 predate the PMOS clamp, which
+leaves the detector's step at the -40 dBm current as it was (30.9, 46.5 and 18.8 mV at 0.2 uA at
+tt, slow_cold and fast_hot, extracted); `signoff sim wake` on the clamp's commit 0edf53b gave
+3.194 periods at tt and 3.248 at slow_cold, as before. The power-down rows predate the clamp too
+(the detector alone: 0.015, 0.0001 and 1.30 nA in power-down after it, signoff sim of
+signoff/envdet.toml pd). envdet and bbamp alone come from `signoff run` on their own
+configurations (SIGNOFF PASS: zero DRC errors, LVS match). Rows not met, and parts not built, are
+on signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives min, typical and
+max over the corners and the curves; it predates these runs (signoff/pending, datasheet_sweeps).
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | listen_current (uA) | <= 12 | 8.252 (core 8.075 with the logic co-simulated, routed logic and its switch on transistors 0.177) | - | - | iq, da9e386 |
 | powerdown_current (nA) | <= 300 | 10.5 | 6.83 | 132.4 | pd, run A |
-| settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle, run A |
-| settle_amp (us, project) | <= 120 | 78.7 | 92.5 | 30.2 | settle, run A |
-| settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle, run A |
+| settle_time (us) | <= 300 | 137.5 | 141.4 | 133.6 | settle, c2b3ced |
+| settle_amp (us, project) | <= 120 | 67.8 | 89.4 | 31.5 | settle, c2b3ced |
+| settle_quiet_comp (COMP high at 300 us) | 0 | 0 | 0 | 0 | settle, c2b3ced |
 | wake_time (periods) | <= 4 | 3.194 | 3.248 | 3.194 | wake, 3862896 |
 | drive_match (dB, project) | -0.5 to 0.5 | 0.010 | 0.004 | -0.003 | wake, 3862896 |
 | function_typical (periods) | <= 4 | 3.194 | - | - | wake, 3862896 |
 | sensitivity_46dbm, stretch (periods) | <= 4 | not met at tt: the first falling COMP edge lies within the noise of the comparator's trip point, so WAKE comes later than four periods without the injected noise and in most noise draws; 3.248 in the wake run's one draw (pending) | - | - | wake, 3862896 |
-| window_low_edge (kHz) | 6 to 13 | 8.58-9.19 | 7.70-8.20 | 9.47-10.23 | window, run A |
-| window_high_edge (kHz) | 15 to 32 | 19.76-23.36 | 18.04-21.00 | 21.43-25.74 | window, run A |
-| window_probes (misses) | 0 | 0 | 0 | 0 | window, run A |
-| quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 (-20 dBm: with the amplifier's extraction merged; stops with signoff's own, pending) | - | - | reject, run A (-40 dBm) and 5c3983a (-20 dBm) |
-| quiet (wakes, -20 dBm) | 0 | 0 | stops (pending) | 0 | reject, 5c3983a |
-| quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | stops (pending) | 2 | reject, 5c3983a |
-| quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | stops (pending) | **1 at 32 kHz** (pending) | reject, 5c3983a |
+| window_low_edge (kHz) | 6 to 13 | 8.59-9.21 | 7.70-8.22 | 9.47-10.23 | window, c2b3ced |
+| window_high_edge (kHz) | 15 to 32 | 19.76-23.37 | 18.05-21.02 | 21.43-25.74 | window, c2b3ced |
+| window_probes (misses) | 0 | 0 | 0 | 0 | window, c2b3ced |
+| quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 | - | - | reject, d3764a0 |
+| quiet (wakes, -20 dBm) | 0 | 0 | 0 at 32 kHz; 6 kHz stops at 1214.7 us (pending) | 0 | reject, d3764a0 |
+| quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | 2 at 32 kHz; 6 kHz stops (pending) | 2 | reject, d3764a0 |
+| quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | 0 at 32 kHz; 6 kHz stops (pending) | **1 at 32 kHz** (pending) | reject, d3764a0 |
+| vamp_headroom (V, supply less VAMP's peak, -20 dBm, project) | >= 0.1 | 0.234 | **0.013 at 32 kHz, -0.011 at 6 kHz to its stop** (pending) | 0.618-0.656 | reject records, d3764a0 |
+| quasi_static_match (dB, project) | -0.2 to 0.2 | 0.087 (-20 dBm), 0.139 (-40 dBm) | 0.109 | 0.073 | reject, d3764a0 |
 | quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 5c3983a and sign-off run of 9969bdd |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
@@ -81,9 +89,10 @@ gives min, typical and max over the corners and the curves.
 | bias_ok_dip, bias_ok_clean at -20 and 85 C (project) | 1 | 1 | 1 | **0 at -20 C** (pending) | startup, run A |
 | delay_reset, delay_powerdown (project) | 1 | 1 | 1 | 1 | delay, run A |
 | poweron_wake (WAKE after the supply is valid, project) | 0 | 0 (WAKE cleared 94 ns after the preset's release) | - | - | poweron, 5c3983a |
-| model_agreement (dB) | <= 1.5 | 0.32 | 0.12 | 0.22 | model, modelc |
-| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.10 | 14.00 | 14.23 | model, modelc |
-| model_silent_comp (edges in 1 s, project) | 0 | 0 | 0 | 0 | model, modelc |
+| model_agreement (dB) | <= 1.5 | 0.162 | 0.055 | 0.082 | model, c2b3ced |
+| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.08 | 13.99 | 14.21 | model, c2b3ced |
+| model_silent_comp (edges in 1 s, project) | 0 | 0 | 0 | 0 | model, c2b3ced |
+| model_load (mV, project, load law against the 0-40 uA sweep) | <= 5 | 0.41 | 0.63 | 0.83 | model, c2b3ced |
 | no_false_wake_record, stretch (wakes in 10 s) | 0 | 0 (make record, model; pending) | - | - | record |
 | logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus), run A |
 | logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow, run A |
@@ -160,7 +169,9 @@ at the drain as DC: a staircase of six carrier levels is interpolated and the ch
 by one more run (drive_error_db, row drive_match). Where the clamp conducts (the -20 dBm
 interferers), the rectified current over the carrier's first period is matched instead, because the
 clamp takes current, not a step. At -20 dBm the carrier is 3.6 V at RFIN: overload is simulated
-through that substitute.
+through that substitute. The reject runs simulate the detector's RF transistors quasi-static
+(rfmode=0), which at 2 MHz moves its first-period rectified current by 0.07-0.14 dB (row
+quasi_static_match) and lets the -20 dBm runs end (doc/failures.md, Simulation).
 
 ## Simulation time
 
@@ -176,7 +187,7 @@ counting the model bench's).
 | settle | 3 | about 7 min (268-287 s of chain at xtrtol 7, run A) | 350 us record |
 | wake | 4 | about 7 min (263 s of chain at tt, xtrtol 14) | record to WAKE, 4.25 periods at most |
 | window | 3 | about 7 min | one record of four probes |
-| reject | 10 | 20-27 min at -20 dBm (1075-1440 s of chain), about 20 min at -40 dBm (1084-1217 s at xtrtol 7, run A) | 830 us interferer and 250 us after it, -20 dBm overload |
+| reject | 10 | about 19-21 min at -20 dBm (963-1069 s of chain), about 13-14 min at -40 dBm (611-665 s), detector quasi-static (d3764a0) | 830 us interferer and 250 us after it, -20 dBm overload |
 | model | 3 | 6.2-6.6 min | block runs, a transistor run, Icarus |
 | iq | 1 | about 16 min (967 s at tt, da9e386): about 1 min of core run, the rest the logic run | routed logic on transistors, 222 us |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
@@ -187,8 +198,8 @@ counting the model bench's).
 | flow | 1 | about 2 min | OpenROAD, two threads |
 | faults | 3 | model bench and amp bench at every corner, logic bench | |
 
-The whole sign-off run is estimated at about 340 thread-minutes (the sum of the runs above),
-over the 250 of its budget: the ten reject runs are about half of it (signoff/pending,
+The whole sign-off run is estimated at about 300 thread-minutes (the sum of the runs above),
+over the 250 of its budget: the ten reject runs are more than half of it (signoff/pending,
 simulation_time). The truncation-error tolerance of 14 cut a -20 dBm reject run's CPU time by about
 a third, which is still over its 15-minute target. The clean-clone sign-off run of commit 101b2ed
 measured 190 thread-minutes of user CPU, but four of its -20 dBm reject runs stopped early.

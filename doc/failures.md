@@ -299,8 +299,10 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   of commit 9969bdd that followed, the tt reject runs at -20 dBm then stopped with "timestep too
   small" inside the interferer (32 kHz at 198 us, 6 kHz at 339 us), which had passed with the merged
   amplifier: in overload the looser tolerance leaves these runs at the edge of convergence (see the
-  slow_cold runs below, one of which ran through at xtrtol = 7). Not fixed (signoff/pending).
-- **Both -20 dBm reject runs at slow_cold stop; not fixed.** With the merged amplifier and xtrtol =
+  slow_cold runs below, one of which ran through at xtrtol = 7). Fixed with the quasi-static
+  detector of the next entry.
+- **Both -20 dBm reject runs at slow_cold stopped; the quasi-static detector fixed five of the six
+  -20 dBm runs.** With the merged amplifier and xtrtol =
   14 (signoff sim reject at slow_cold, commit 5c3983a) the 32 kHz run stopped with "timestep too
   small" at 323 us (ngspice naming node PD) and the 6 kHz run at 839 us (node VREP), both inside the
   interferer, where the detector's clamp is out of headroom at that corner's 27.8 uA (review R4-1).
@@ -308,8 +310,15 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   runs had not ended after 90 minutes of wall time on a loaded machine. The 32 kHz deck of commit
   5c3983a rerun by hand at xtrtol = 7 ran to its end: no wake, two or three COMP edges a period,
   none after the interferer, VAMP up to 1.090 V (30 minutes of wall time). So the stop comes with
-  the looser tolerance, and the reject bench needs xtrtol = 7 back at about twice the CPU time. The
-  rows quiet, quiet_two_edges and quiet_after stay open (signoff/pending).
+  the looser tolerance. Rather than xtrtol = 7 at about twice the CPU time, the reject runs now run
+  the detector's RF transistors quasi-static (rfmode=0): at 2 MHz their channel charge follows the
+  gate, and the bench checks it, printing the first-period rectified current of both models at the
+  run's carrier (row quasi_static_match, 0.073-0.139 dB). With the old clamp the tt and slow_cold
+  32 kHz runs then ended, with every quiet row met (signoff sim reject on a copy of commit f3468ce
+  with the change). With the PMOS clamp as well (signoff sim reject at the three corners on commit
+  d3764a0) five of the six -20 dBm runs and both -40 dBm runs at tt end, in 611-1069 s of chain; the
+  slow_cold 6 kHz run still stops with "timestep too small" at 1214.7 us, 227 us after its
+  interferer, no cause recorded by ngspice (signoff/pending, quiet).
 - **The chain's operating point failed at slow_cold with the logic co-simulated** (NaN at every
   gmin and source step). The chain runs now power the macro up from zero with PD high (uic, 0.5 us
   ramp), as a battery insertion does: no operating point is needed, and the slow_cold settle, wake and

@@ -33,9 +33,10 @@ run has not passed stays open in signoff/pending.
 | R3-13 | README, table of CPU time by bench | see README |
 | R3-15, R3-16 | rows quiet_alias and quiet_after | see README |
 | X-1 | crossed corners, block benches, run once outside CI | only BIAS_OK at ff, -20 C failed |
-| R4-1 | envdet clamp bench at the corner's -20 dBm current; amp recovery at that step; VAMP maximum in the -20 dBm reject runs | open: 145.8 mV at 27.8 uA at slow_cold, VAMP 1.085 V (review hand runs, extracted detector) |
+| R4-1 | envdet clamp bench at the -20 dBm current (row clamp_20dbm); VAMP's headroom in the -20 dBm reject runs (row vamp_headroom) | detector fixed: 73-105 mV at 28 uA at the three corners (extracted, signoff run of signoff/envdet.toml on commit 0edf53b); chain open: VAMP within 13 mV of the 1.08 V supply at slow_cold, 32 kHz, and 11 mV over it at 6 kHz (signoff sim reject on commit d3764a0) |
 | R4-2 | four-block bench: -20 dBm interferer, 100 us silence, -40 dBm pattern, first COMP rise; wake run after an interferer at slow_cold | open: first rise at 2.35 periods at slow_cold (block run) |
-| R4-3 | parameter include names its detector netlist; logic bench checks it | parameters regenerated at tt from the current netlists (make model-parameters); the check is open |
-| R4-4 | tests/test_model_fit.py load-law cases (clamp-shaped curve, detector sweeps, flat top, search bound); row model_load | fixed: 0.26-1.77 mV at the three corners (signoff sim model on commit e70b3f6) |
+| R4-3 | parameter include names its detector netlist; logic bench checks it | parameters regenerated from the tt model-bench run of commit c2b3ced (after the PMOS clamp, settled-step carrier 363.2 mV); the check is open |
+| R4-4 | tests/test_model_fit.py load-law cases (clamp-shaped curve, detector sweeps, flat top, search bound); row model_load | fixed: 0.41, 0.63 and 0.83 mV at tt, slow_cold and fast_hot over the 0-40 uA sweep (signoff sim model on commit c2b3ced, PMOS clamp) |
 | R4-5 | window bench probe after 1 ms of silence | open |
 | R4-6 | chain benches print settled and DC-equivalent -40 dBm steps; row drive_match within 0.5 dB | fixed: -0.003 to +0.010 dB at the three corners (signoff sim wake on commit 3862896) |
+| R4-7 | README, datasheet and signoff/pending state the -46 dBm stretch row | not met at tt in most noise draws; 3.248 periods in the wake run's one draw (signoff/pending, sensitivity_46dbm) |
