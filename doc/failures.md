@@ -174,6 +174,19 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   0.59 V instead of 0.447 V, and the operating point fell back to a transient one. Their branches were
   not kept in this repository. R4-4's load law with a clamp knee and the PMOS clamp above (R4-1) are
   now in; the reference window is still open (signoff/pending, design_review).
+- **A reference ceiling for review R4-2, built on a branch this session, stops the pumped reference
+  but loses COMP edges early in a -20 dBm interferer at slow_cold; not taken in.** An NMOS pass
+  device (2/4 um) fed the reference's 25 MOhm from VAMP, its gate a replica's VGS (0.3/40 um at
+  5 nA) above VREF (a new comparator pin), so that it carried no current at rest and cut off about
+  nUT ln 67 above VREF. A four-block recovery bench (the 5.8 GHz drain currents: 27 periods of a
+  32 kHz -20 dBm interferer, 100 us of silence, the -40 dBm pattern; schematic comparator, extracted
+  detector and amplifier, the old clamp) gave the first COMP rise at 0.113 periods at slow_cold
+  (2.285 without the ceiling), 0.077 at tt and 0.048 at fast_hot. But the reference then rose at a
+  fraction of its old rate while VAMP's low phase sat 15-20 mV above rest: at slow_cold periods 1 to
+  6 of the interferer had no COMP edge, which quiet_two_edges would fail. The pass device's gate
+  cannot rise past VDD, so at 1.08 V the ceiling cannot sit high enough; a cascode form moved the
+  comparator's offset to -9 to -14 mV. Open: a ceiling that lets the reference rise at its old
+  rate up to about VREF + 100 mV and holds it there (signoff/pending, design_review).
 
 ## Logic
 
