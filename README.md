@@ -78,7 +78,7 @@ max over the corners and the curves; it predates these runs (signoff/pending, da
 | quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | 0 at 32 kHz; 6 kHz stops (pending) | **1 at 32 kHz** (pending) | reject, d3764a0 |
 | vamp_headroom (V, supply less VAMP's peak, -20 dBm, project) | >= 0.1 | 0.234 | **0.013 at 32 kHz, -0.011 at 6 kHz to its stop** (pending) | 0.618-0.656 | reject records, d3764a0 |
 | quasi_static_match (dB, project) | -0.2 to 0.2 | 0.087 (-20 dBm), 0.139 (-40 dBm) | 0.109 | 0.073 | reject, d3764a0 |
-| quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 5c3983a and sign-off run of 9969bdd |
+| quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 078925b |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
 | amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.4 | amp, 6de6384 |
@@ -187,7 +187,7 @@ counting the model bench's).
 | settle | 3 | about 7 min (268-287 s of chain at xtrtol 7, run A) | 350 us record |
 | wake | 4 | about 7 min (263 s of chain at tt, xtrtol 14) | record to WAKE, 4.25 periods at most |
 | window | 3 | about 7 min | one record of four probes |
-| reject | 10 | about 19-21 min at -20 dBm (963-1069 s of chain), about 13-14 min at -40 dBm (611-665 s), detector quasi-static (d3764a0) | 830 us interferer and 250 us after it, -20 dBm overload |
+| reject | 10 | about 19-21 min at -20 dBm (963-1069 s of chain), about 13-14 min at -40 dBm (611-665 s), 24-25 min for the 242 and 270 kHz envelopes (1283-1312 s), detector quasi-static (d3764a0, 078925b) | 830 us interferer and 250 us after it, -20 dBm overload |
 | model | 3 | 6.2-6.6 min | block runs, a transistor run, Icarus |
 | iq | 1 | about 16 min (967 s at tt, da9e386): about 1 min of core run, the rest the logic run | routed logic on transistors, 222 us |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
