@@ -1,3 +1,5 @@
+import math
+
 import pya
 
 LAYERS = {
@@ -115,6 +117,22 @@ class Drawing:
                         found.append(f"{name} {net_a} {a} near {net_b} {b}")
         return found
 
+    def check_ties(self, reach=20.0):
+        """Parts of N+Activ outside the NWell farther than reach from a substrate tie (pSD Activ
+        outside the NWell): the kit's latch-up rule LU.b, taken for every part of a device. Reach is
+        measured to a 64-gon inside the circle, so a part found near enough is."""
+        def region(name):
+            return pya.Region(self.top.begin_shapes_rec(self.layer(name))).merged()
+        activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+        n_activ = (activ - psd) - nwell
+        ties = (activ & psd) - nwell
+        r = reach / self.layout.dbu
+        circle = pya.Polygon([pya.Point(round(r * math.cos(2 * math.pi * k / 64)),
+                                        round(r * math.sin(2 * math.pi * k / 64))) for k in range(64)])
+        far = n_activ - ties.minkowski_sum(circle)
+        return [f"N+Activ {p.bbox().to_dtype(self.layout.dbu)} over {reach} um from a substrate tie"
+                for p in far.each()]
+
 
 # DEVICES
 class Mos:
@@ -172,19 +190,37 @@ class Mos:
             self.terminal(index, d if index % 2 else s)
 
 
-def diode_stack(d, kind, w, l, count, x, edge, side, source, gate):
+def diode_stack(d, kind, w, l, count, x, edge, side, source, gate, ties=(), rail=None):
     """count equal fingers stacked away from the channel, each a PCell, sources and drains on two Metal1
-    bars, each gate contacted at its drain end and joined to the drain bar (a diode)."""
+    bars, each gate contacted at its drain end and joined to the drain bar (a diode).
+    ties: finger indices below which a substrate tie runs the fingers' length (NMOS below the channel
+    only), on Metal2 over the source bar to the VSS rail at x = rail; returns the lowest tie's y."""
     cell = d.pcell(kind, w=f"{w}u", l=f"{l}u", ng=1)
     pitch = w + 1.3
     right = l + 0.68
+    gap = 3.0  # room for a 1 um tie, 1 um clear of the gate head above it and 1.5 um of the finger below
+    if ties and side < 0:
+        raise SystemExit("diode_stack: substrate ties only in an NMOS stack below the channel")
     tops = []
+    shift = 0.0
+    lowest = None
     for index in range(count):
         if side > 0:
-            y = edge - w - index * pitch
+            y = edge - w - index * pitch - shift
         else:
             y = edge + index * pitch
         d.place(cell, x, y)
+        if index in ties:
+            # a ptap1 from 0.6 um inside the source bar to 0.6 um inside the drain bar
+            length = round(right - 1.2, 1)
+            top = y - 1.8
+            d.place(d.pcell("ptap1", w=f"{length}u", l="1u"), x + 0.6, top - 1.0)
+            ty = top - 0.5
+            d.rect("Metal2", rail - 0.2, ty - 0.2, x + 1.2, ty + 0.2)
+            for vx in [rail, x + 1.0]:
+                d.rect("Via1", vx - 0.095, ty - 0.095, vx + 0.095, ty + 0.095)
+            lowest = ty if lowest is None else min(lowest, ty)
+            shift += gap
         # head on the side away from the channel, where the next finger's endcap is far enough
         far = y - 0.18 if side > 0 else y + w + 0.18
         pad = far - side * 0.45
@@ -206,7 +242,7 @@ def diode_stack(d, kind, w, l, count, x, edge, side, source, gate):
     d.rect("Metal1", x + 0.15 - 0.6, y - 0.2, x + 0.23, y + 0.2)
     d.exit(x + right - 0.15 + 0.4, y, gate)
     d.rect("Metal1", x + right - 0.23, y - 0.2, x + right - 0.15 + 0.6, y + 0.2)
-    return right
+    return lowest
 
 
 def tap(d, kind, x, edge, side, net, length=2.0):
@@ -335,24 +371,33 @@ def bbamp(d):
     # load mirror, halves interleaved A B B A; placed where no deeper drop of the PMOS row comes down
     for x, (gate, drain) in zip([61.85, 71.55, 81.25, 90.95], [("D1", "D1"), ("D1", "O1"), ("D1", "O1"), ("D1", "D1")]):
         Mos(d, "nmos", 2, 8, x, yn, N).connect("VSS", gate, drain)            # M24, M25
+    # a substrate tie along the mirror's far side, joined to the tie at its left on Metal1: the mirror's
+    # middle is over 20 um from the row's ties (LU.b)
+    d.place(d.pcell("ptap1", w="41.6u", l="1u"), 58.0, yn - 4.0)
+    d.rect("Metal1", 58.8, yn - 3.5, 59.2, yn - 0.5)
     tap(d, "ptap1", 100.9, yn, N, "VSS")
     Mos(d, "nmos", 10.7, 8, 103.6, yn, N, ng=2).connect("VSS", "O1", "VAMP")  # M26
     tap(d, "ptap1", 121.3, yn, N, "VSS")
     Mos(d, "nmos", 0.3, 100, 124.6, yn, N).connect("MIDN", "GN", "VAMP")      # M12
     Mos(d, "nmos", 0.3, 100, 124.6, yn - 2.3, N, jog=1.0, gate_shift=5.0).connect("MIDP", "GN", "VREF")  # M14
     tap(d, "ptap1", 227.2, yn, N, "VSS")
-    diode_stack(d, "nmos", 0.3, 42.5, 38, 231.0, yn, N, "VREF", "GN")           # M16, 38 fingers
+    # the fingers' middles are 22 um from the ties at their ends: a substrate tie under every tenth finger
+    # (LU.b, 20 um), on Metal2 to the VSS rail at the left
+    lowest = diode_stack(d, "nmos", 0.3, 42.5, 38, 231.0, yn, N, "VREF", "GN",
+                         ties=(9, 19, 29), rail=229.9)                           # M16, 38 fingers
     for height in [15.0, 30.0, 45.0]:
         for x in [229.4, 282.5]:
             cell = d.pcell("ptap1", w="1u", l="2u")
             d.place(cell, x, yn - height - 2.0)
-    d.rect("Metal1", 229.7, yn - 47.0, 230.1, yn + 0.4)
+    d.rect("Metal1", 229.7, min(yn - 47.0, lowest - 0.3), 230.1, yn + 0.4)
     d.rect("Metal1", 282.8, yn - 47.0, 283.2, yn + 0.4)
     d.exit(229.9, yn + 0.2, "VSS")
     d.exit(283.0, yn + 0.2, "VSS")
 
-    # under M12 and M14: the settle resistor, then the divider, eight rhigh bars in series at their contacts
-    low = yn - 4.0
+    # under M12 and M14: a substrate tie along them (their middles are over 20 um from the row's ties,
+    # LU.b), then the settle resistor and the divider, eight rhigh bars in series at their contacts
+    tap(d, "ptap1", 126.0, yn - 3.6, N, "VSS", length=74.0)
+    low = yn - 6.5
     resistor(d, 49.66, 67, 127.0, low, N, ["XN", "VAMP"])                    # R9
     ends = []
     for index in range(8):
@@ -590,7 +635,11 @@ BLOCKS[block](drawing)
 problems = drawing.check_shorts()
 for line in problems[:40]:
     print("short:", line)
+far = drawing.check_ties()
+for line in far[:40]:
+    print("latch-up:", line)
 drawing.layout.write(gds)
-print(f"{block}: {len(problems)} routing conflicts; written to {gds}")
-if problems:
+print(f"{block}: {len(problems)} routing conflicts, {len(far)} parts of N+Activ beyond the tie reach;"
+      f" written to {gds}")
+if problems or far:
     raise SystemExit(1)

@@ -156,7 +156,11 @@ moves. Without them ngspice stepped into a switching event, Newton ran away to a
 has no voltage limiting) and every retry started from it (doc/failures.md, Simulation). The specification words the settle and wake rows with the rest of the macro on
 transistors; `make chain-transistors` runs them so at tt (figures below).
 
-The detector and the amplifier are drawn (layout/draw.py, the kit's PCells) and the chain
+The detector and the amplifier are drawn (layout/draw.py, the kit's PCells). The drawing script
+stops on a wire closer to another net's than the metal spacing, and on any part of N+Activ outside
+the NWell farther than 20 um from a substrate tie: the kit's latch-up rule LU.b (SG13G2 design
+rules, section 7.2) taken part by part, where the kit's deck that signoff runs flags only a device
+that no tie's reach touches at all. The chain
 simulates their extracted netlists (capacitance only): the detector's is Magic's with its
 parallel fingers merged (layout/merge.py, 13 transistors for 67 fingers), the amplifier's is
 signoff's own, so that a slip planted in its drawing reaches the chain (`signoff extract` refuses
