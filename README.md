@@ -99,7 +99,7 @@ max over the corners and the curves; it predates these runs (signoff/pending, da
 | logic_routing (violations) | 0 | 0 | - | - | flow, run A |
 | clamp_overload (mV, signoff/envdet.toml, 8 uA over the 2 MHz carrier) | <= 150 | 49.2 | 49.7 | 8.3 | envdet clamp (extracted), signoff run of 0edf53b |
 | clamp_20dbm (mV, signoff/envdet.toml, 28 uA drawn as DC, project) | <= 115 | 86.8 | 73.4 | 105.2 | envdet clamp (extracted), signoff run of 0edf53b |
-| amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.08 | 13.99 | 14.21 | bbamp gain (extracted), 6de6384 |
+| amp_gain (dB, signoff/bbamp.toml) | 13.5 to 14.5 | 14.08 | 13.99 | 14.21 | bbamp gain (extracted), signoff run of 5cc249a |
 
 Settle and wake with the logic on transistors (`make chain-transistors`, commit 9462fbd, before the
 layouts were in the chain): settle 137.5 us at tt (2422 s of one thread); the wake run did not end
