@@ -64,6 +64,14 @@ def comparator_nodeset(setting):
     return f".nodeset v(xcomp.a)={setting.vdd - 0.01:.6g} v(xcomp.b)={setting.vdd - 0.42:.6g}"
 
 
+def amplifier_nodeset(setting):
+    """The amplifier's inputs, VAMP and VREF at VREF's level, the divider's tap 3/8 up from ground
+    (VREF measures 0.372 to 0.374 VDD): the inputs sit on high-ohmic feedback elements, so their DC
+    level is poorly conditioned."""
+    level = f"{0.375 * setting.vdd:.6g}"
+    return f".nodeset v(xbbamp.inn)={level} v(xbbamp.inp)={level} v(vamp)={level} v(vref)={level}"
+
+
 def quiet_source():
     resistance, inductance = rf_level.output_impedance()
     return [f"rsource rfin rfin_1 {resistance:.6g}", f"lsource rfin_1 0 {inductance:.6g}"]
@@ -76,7 +84,7 @@ def small_signal(setting, load_limit, name="model_small_signal"):
     the noise at VDET and at VAMP, and the load's DC curve, with a current probe at the detector's drain."""
     deck = "\n".join([
         *blocks(setting, comparator="bare"), "vpd pd 0 0", *quiet_source(),
-        "iprobe xenvdet.d 0 dc 0 ac 1", comparator_nodeset(setting),
+        "iprobe xenvdet.d 0 dc 0 ac 1", comparator_nodeset(setting), amplifier_nodeset(setting),
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op", "let vamp_rest = v(vamp)", "let vref_rest = v(vref)", "print vamp_rest vref_rest",
         "ac dec 40 100 10meg",
