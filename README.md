@@ -42,13 +42,19 @@ extracted layouts, the rest from schematics; the chain rows have the logic
 co-simulated (d_cosim), the power-down, power-on and listening-current rows the routed logic on transistors. Some rows
 come from the sign-off run (`bash .ci/run`, clean clone, empty HOME) of commit a3aa760, stopped
 by hand after its spec check (run A). Rows whose blocks or benches changed after it were rerun
-with `signoff sim` on later commits, named in the last column: the amplifier rows on commit
-6de6384 (shorter gate replicas of the DC feedback), the power-on deck on 5c3983a, the wake runs on
+with `signoff sim` on later commits, named in the last column: the noise row at slow_cold on
+commit 6de6384 (shorter gate replicas of the DC feedback), the power-on deck on 5c3983a, the wake runs on
 3862896 (carrier matched on the settled drain step), the listening current (`signoff sim
 signoff/isotol.toml iq --corner tt`, the core from schematics and extractions with the logic
 co-simulated, the routed logic on transistors in a second run) on da9e386; after the detector's
 PMOS clamp (review R4-1), the reject runs on d3764a0 (the detector quasi-static in them) and the
-settle, window and model runs on c2b3ced. The wake runs of 3862896 predate the PMOS clamp, which
+settle and window runs on c2b3ced. After the amplifier's substrate ties (layout only), the
+reject rows quiet, quiet_two_edges, quiet_after, vamp_headroom and quasi_static_match come from
+the clean-clone CI of 05e9de5 (`bash .ci/run`, empty HOME, idle
+machine), and the amplifier and model rows from `signoff sim` on 44dd552, whose benches start the
+amplifier's high-ohmic nodes at VREF's level (.nodeset): on 05e9de5 their operating points at
+slow_cold fell back to ngspice's transient one, which failed amp_recovery and left the planted
+fault feedback_cap_doubled unjudged (SIGNOFF FAIL). The wake runs of 3862896 predate the PMOS clamp, which
 leaves the detector's step at the -40 dBm current as it was (30.9, 46.5 and 18.8 mV at 0.2 uA at
 tt, slow_cold and fast_hot, extracted); `signoff sim wake` on the clamp's commit 0edf53b gave
 3.194 periods at tt and 3.248 at slow_cold, as before. The power-down rows predate the clamp too
@@ -73,26 +79,26 @@ max over the corners and the curves; it predates these runs (signoff/pending, da
 | window_high_edge (kHz) | 15 to 32 | 19.76-23.37 | 18.05-21.02 | 21.43-25.74 | window, c2b3ced |
 | window_probes (misses) | 0 | 0 | 0 | 0 | window, c2b3ced |
 | quiet_typical (wakes, 6 and 32 kHz, -40 and -20 dBm) | 0 | 0 | - | - | reject, d3764a0 |
-| quiet (wakes, -20 dBm) | 0 | 0 | 0 at 32 kHz; 6 kHz stops at 1214.7 us (pending) | 0 | reject, d3764a0 |
-| quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | 2 at 32 kHz; 6 kHz stops (pending) | 2 | reject, d3764a0 |
-| quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | 0 at 32 kHz; 6 kHz stops (pending) | **1 at 32 kHz** (pending) | reject, d3764a0 |
-| vamp_headroom (V, supply less VAMP's peak, -20 dBm, project) | >= 0.1 | 0.234 | **0.013 at 32 kHz, -0.011 at 6 kHz to its stop** (pending) | 0.618-0.656 | reject records, d3764a0 |
-| quasi_static_match (dB, project) | -0.2 to 0.2 | 0.087 (-20 dBm), 0.139 (-40 dBm) | 0.109 | 0.073 | reject, d3764a0 |
+| quiet (wakes, -20 dBm) | 0 | 0 | 0 | 0 | reject, CI of 05e9de5 |
+| quiet_two_edges (COMP edges a period, -20 dBm) | >= 2 | 2 | 2 | 2 | reject, CI of 05e9de5 |
+| quiet_after (COMP edges in 250 us after, -20 dBm) | 0 | 0 | 0 | **1 at 32 kHz** (pending) | reject, CI of 05e9de5 |
+| vamp_headroom (V, supply less VAMP's peak, -20 dBm, project) | >= 0.1 | 0.234-0.236 | **0.013 at 32 kHz, -0.011 at 6 kHz** (pending) | 0.617-0.657 | reject records, CI of 05e9de5 |
+| quasi_static_match (dB, project) | -0.2 to 0.2 | 0.087 (-20 dBm), 0.139 (-40 dBm) | 0.109 | 0.073 | reject, CI of 05e9de5 |
 | quiet_alias (wakes, 242 and 270 kHz, -20 dBm) | 0 | 0 | - | - | reject, 078925b |
 | comp_hysteresis (sigma of offset / hysteresis, 30 samples) | <= 0.2 | 0.053 | 0.064 | 0.049 | comp, run A |
 | comp_edge (ns, project) | <= 2.5 | 0.136 | 0.242 | 0.105 | comp_edge, run A |
-| amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.4 | amp, 6de6384 |
-| amp_highpass (kHz, project) | <= 2 | 0.946 | 0.585 | 1.778 | amp, 6de6384 |
-| amp_recovery (us, project) | <= 5 | 2.38 | 4.78 | 0.94 | amp, 6de6384 |
+| amp_stability (deg, smaller state) | >= 45 | 88.4 | 87.5 | 85.3 | amp, 44dd552 |
+| amp_highpass (kHz, project) | <= 2 | 0.946 | 0.585 | 1.778 | amp, 44dd552 |
+| amp_recovery (us, project) | <= 5 | 2.38 | 4.79 | 0.95 | amp, 44dd552 |
 | noise_over_hyst (project, from .noise) | <= 0.1 | 0.045 | 0.046 | 0.042 | noise, run A (slow_cold: 6de6384) |
 | bias_startup (ratio) | >= 0.95 | 1.000 | 1.000 | 1.000 | startup, run A |
 | bias_ok_dip, bias_ok_clean at -20 and 85 C (project) | 1 | 1 | 1 | **0 at -20 C** (pending) | startup, run A |
 | delay_reset, delay_powerdown (project) | 1 | 1 | 1 | 1 | delay, run A |
 | poweron_wake (WAKE after the supply is valid, project) | 0 | 0 (WAKE cleared 94 ns after the preset's release) | - | - | poweron, 5c3983a |
-| model_agreement (dB) | <= 1.5 | 0.162 | 0.055 | 0.082 | model, c2b3ced |
-| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.08 | 13.99 | 14.21 | model, c2b3ced |
-| model_silent_comp (edges in 1 s, project) | 0 | 0 | 0 | 0 | model, c2b3ced |
-| model_load (mV, project, load law against the 0-40 uA sweep) | <= 5 | 0.41 | 0.63 | 0.83 | model, c2b3ced |
+| model_agreement (dB) | <= 1.5 | 0.162 | 0.056 | 0.082 | model, 44dd552 |
+| model_amp_gain (dB, project) | 12.5 to 15.5 | 14.08 | 13.99 | 14.21 | model, 44dd552 |
+| model_silent_comp (edges in 1 s, project) | 0 | 0 | 0 | 0 | model, 44dd552 |
+| model_load (mV, project, load law against the 0-40 uA sweep) | <= 5 | 0.41 | 0.63 | 0.83 | model, 44dd552 |
 | no_false_wake_record, stretch (wakes in 10 s) | 0 | 0 (make record, model; pending) | - | - | record |
 | logic_bench (failures) | 0 | 0 (RTL, synthesised, routed; and around the model) | - | - | logic (Icarus), run A |
 | logic_slack (ns) | >= 0 | 0.118 (hold at the fast corner; setup 997.8 at the slow) | - | - | flow, run A |
