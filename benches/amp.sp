@@ -44,7 +44,7 @@ RSET setin settle 1k
 xdut vdda 0 pd settle vdet vrep vamp vref ib bbamp
 * the inputs sit on high-ohmic feedback elements, so their DC level is poorly conditioned: the
 * operating point starts them, VAMP and VREF at VREF's level, the divider's tap 3/8 up from ground
-* (VREF measures 0.372 to 0.374 VDD)
+* (VREF measures 0.372 to 0.373 VDD in the model bench at the three corners)
 .nodeset v(xdut.inn)={0.375*vdd} v(xdut.inp)={0.375*vdd} v(vamp)={0.375*vdd} v(vref)={0.375*vdd}
 xload vdd 0 pd settle vamp comp ibc comp
 CCOMP comp 0 5f

@@ -66,8 +66,8 @@ def comparator_nodeset(setting):
 
 def amplifier_nodeset(setting):
     """The amplifier's inputs, VAMP and VREF at VREF's level, the divider's tap 3/8 up from ground
-    (VREF measures 0.372 to 0.374 VDD): the inputs sit on high-ohmic feedback elements, so their DC
-    level is poorly conditioned."""
+    (VREF measures 0.372 to 0.373 VDD in this bench at the three corners): the inputs sit on
+    high-ohmic feedback elements, so their DC level is poorly conditioned."""
     level = f"{0.375 * setting.vdd:.6g}"
     return f".nodeset v(xbbamp.inn)={level} v(xbbamp.inp)={level} v(vamp)={level} v(vref)={level}"
 

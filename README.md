@@ -197,7 +197,7 @@ counting the model bench's).
 | settle | 3 | about 7 min (268-287 s of chain at xtrtol 7, run A) | 350 us record |
 | wake | 4 | about 7 min (263 s of chain at tt, xtrtol 14) | record to WAKE, 4.25 periods at most |
 | window | 3 | about 7 min | one record of four probes |
-| reject | 10 | about 19-21 min at -20 dBm (963-1069 s of chain), about 13-14 min at -40 dBm (611-665 s), 24-25 min for the 242 and 270 kHz envelopes (1283-1312 s), detector quasi-static (d3764a0, 078925b) | 830 us interferer and 250 us after it, -20 dBm overload |
+| reject | 10 | about 11-15 min at -20 dBm (526-727 s of chain), about 10 min at -40 dBm (386-431 s), 17-18 min for the 242 and 270 kHz envelopes (849 and 934 s), detector quasi-static (clean-clone CI of 05e9de5; on a machine loaded with other simulations d3764a0 and 078925b took 963-1069, 611-665 and 1283-1312 s) | 830 us interferer and 250 us after it, -20 dBm overload |
 | model | 3 | 6.2-6.6 min | block runs, a transistor run, Icarus |
 | iq | 1 | about 16 min (967 s at tt, da9e386): about 1 min of core run, the rest the logic run | routed logic on transistors, 222 us |
 | pd | 3 | about 8 min | three macros with the logic on transistors, 70 us |
@@ -208,11 +208,14 @@ counting the model bench's).
 | flow | 1 | about 2 min | OpenROAD, two threads |
 | faults | 3 | model bench and amp bench at every corner, logic bench | |
 
-The whole sign-off run is estimated at about 300 thread-minutes (the sum of the runs above),
-over the 250 of its budget: the ten reject runs are more than half of it (signoff/pending,
-simulation_time). The truncation-error tolerance of 14 cut a -20 dBm reject run's CPU time by about
-a third, which is still over its 15-minute target. The clean-clone sign-off run of commit 101b2ed
-measured 190 thread-minutes of user CPU, but four of its -20 dBm reject runs stopped early.
+The whole sign-off run is over the 250 thread-minutes of its budget (signoff/pending,
+simulation_time): the clean-clone CI of commit c4c1bc8 (`bash .ci/run`, empty HOME, no other
+simulations on the machine, every run ending) measured 302 thread-minutes of CPU (user and system)
+for the whole of .ci/run, build, the three sign-offs and the tests together; that of 05e9de5 276.
+The ten reject runs are about 135 of them (their chain time in the CI of 05e9de5 and about
+2.5 minutes of calibration each). The truncation-error tolerance of 14 cut a -20 dBm
+reject run's CPU time by about a third. The clean-clone sign-off run of commit 101b2ed measured 190
+thread-minutes of user CPU, but four of its -20 dBm reject runs stopped early.
 
 The logic on transistors costs a chain run 8 to 15 times more: the settle run at tt took 2422 s
 (`make chain-transistors`, commit 9462fbd) against 263 s co-simulated.

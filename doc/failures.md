@@ -238,6 +238,17 @@ Each entry is a failure met while designing, its cause and the fix that stands i
 
 - **The 270 kHz reject run stopped before simulating**: its 1 us envelope edges do not fit a 3.7 us
   period. The edges are a tenth of the period for envelopes faster than 100 kHz.
+- **amp_recovery read 5.89 us at slow_cold and the planted fault feedback_cap_doubled went unjudged**
+  (clean-clone CI of 05e9de5) after the substrate ties changed only the amplifier's wiring
+  capacitance: the amp bench's and the model bench's operating points at slow_cold no longer
+  converged by gmin stepping and fell back to ngspice's transient one, which left VAMP at 0.493 V and
+  drifting instead of 0.402 V. The amplifier's inputs sit on high-ohmic feedback elements, so their
+  DC level is poorly conditioned. Both benches now start INN, INP, VAMP and VREF at 3/8 VDD
+  (.nodeset): amp_recovery 4.79 us at slow_cold and every corner's operating point converged
+  (signoff sim amp and model on 44dd552, the amplifier extracted, and in the model bench the
+  detector too). Two of the amp bench's 30 mismatch samples still fall back (tt sample 5 and
+  slow_cold sample 6; slow_cold samples 5, 6 and 7 did in the CI of 05e9de5), so the stretch row
+  amp_offset_spread stays not measured (signoff/pending).
 
 ## Simulation
 
@@ -428,6 +439,14 @@ Each entry is a failure met while designing, its cause and the fix that stands i
   a pnpMPA and DRC reported pSD.e, Act.b and Cnt.b. The columns are 1.3 um further apart.
 - **A jogged source stub missed its strip** (M1.a notches at M9 and M13): the stub's box was drawn
   from the strip's left edge to the jog. It now spans the strip and the jog.
+- **41 parts of bbamp's N+Activ lay over 20 um from a substrate tie** (the kit's latch-up rule LU.b,
+  issue 21 on commit 7fc5d1c): the fingers of the diode M16 (42.5 um long, ties only at their ends,
+  22 um from their middles), M12 and M14 (100 um long) and one end of the load mirror (20.2 to
+  20.7 um). The kit's deck, which signoff runs, passed them, since it flags only a device that no
+  tie's reach touches at all. A ptap1 strip now runs under every tenth finger of M16, along M12 and
+  M14 and along the mirror's far side, and the drawing script refuses any part of N+Activ outside the
+  NWell farther than 20 um from a tie (commit 5cc249a; signoff run of signoff/bbamp.toml: PASS, gain
+  unchanged, area 54419 to 57233 um2, extracted layout).
 - **Resistor bars at 1.3 um pitch** left their SalBlock 0.40 um apart (Sal.b, 0.42 um); 1.4 um.
 - **The cmim PCell insets its TopMetal1 by 0.55 um on 20 um units** (0.04 um on 16.3 um units), so a
   top-plate tab that began 0.5 um inside the edge made a notch (TM1.b). Tabs begin 2 um inside.
